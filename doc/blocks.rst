@@ -1,0 +1,126 @@
+Blocks and ports
+================
+
+Every leaf cell is an xschem schematic in ``xschem/``, netlisted by ``make`` to
+``build/spice/CELL.spice``. The upper levels (stage1, stage2, hpdsm) are SPICE in
+``spice/``. Port order in each table is the order of the subcircuit.
+
+Supplies and domains
+--------------------
+
+``vdd`` is the macro supply (1.08 to 1.32 V). ``vdd_sw`` is the switched rail made by
+powerctl. It is pulled to ``vss`` in power-down. The clock generator, the comparator
+and the sequencer sit on ``vdd_sw``. Gates that must hold a defined level in
+power-down (always-on gates) sit on ``vdd`` and are built from stacked long-channel
+devices. No net driven by a ``vdd_sw`` gate is ever pulled high. Nets that are low in
+power-down get an NMOS clamp gated by ``pd``.
+
+Every PMOS gate of a switch on ``inp``, ``inn``, ``refp`` or ``refn`` is high in
+power-down, so the sources see no DC path through the macro.
+
+Levels
+------
+
+==================  ==========================================
+quantity            value
+==================  ==========================================
+refp, refn          0.8 V, 0.4 V (full scale 0.4 V differential)
+input common mode   0.6 V
+output common mode  0.5 V (both OTAs)
+summing reference   ``vsref``, 0.25 V
+ibias               5 uA into the pin
+==================  ==========================================
+
+Clock phases
+------------
+
+``clk`` high is phase 1 (sample), low is phase 2 (integrate). A cycle starts at a rising
+edge of ``clk``. The early phases ``ph1`` and ``ph2`` drive the NMOS switches on the
+summing side and open first. The delayed phases ``ph1d`` and ``ph2d`` drive the input,
+chopper, DAC, C3 output-side and resonator switches. ``ph1d_b`` and ``ph2d_b`` are their
+complements, made by always-on gates, and are high in power-down.
+
+``latch`` rises after ``ph1`` falls and stays high through phase 2. It falls at the
+next rising edge of ``clk`` and precharges the StrongARM latch during phase 1.
+
+``chop`` is the input polarity (1 for crossed). It toggles on the rising edge of
+``clk``, before ``ph1d`` rises, and is stable through the cycle. On the same edge the
+comparator's output register captures ``y`` and the old ``chop``, so ``bitstream`` and
+``chop_out`` always belong to the same cycle. The receiver samples both on a rising
+edge of ``clk``.
+
+==============================  =============================
+interval                        budget at every corner
+==============================  =============================
+early to delayed edge (gap)     at least 3 ns
+latch rise to ph2d rise         at least 10 ns
+comparator decision, 1 mV       at most 5 ns
+linear settling window, phase   at least 450 ns
+==============================  =============================
+
+ota1, ota2
+----------
+
+Folded cascode with a PMOS input pair, NMOS folding sinks and switched-capacitor
+common-mode feedback. ota2 is ota1 scaled for its smaller load.
+
+``vdd vss inp inn outp outn ph1 ph2 ph1d ph1d_b ph2d ph2d_b cmfb_init cmfb_init_b
+bias_en_b refp refn vbp vbpc vbnc vbcm``
+
+``outp`` rises when ``inp`` rises. ``cmfb_init`` precharges the CMFB sense caps across
+the CMFB reference while the integrators are held at reset.
+
+bias
+----
+
+``vdd vss ibias bias_en bias_en_b vbp vbpc vbnc vbcm vsref``
+
+Mirrors the 5 uA bench current into the OTA biases and the summing reference. While
+``bias_en`` is low every bias node is clamped off and ``ibias`` is shunted to ``vss``.
+
+powerctl
+--------
+
+``vdd vss enable vdd_sw power_good seq_rst_n pd bias_req bias_en bias_en_b reset_req
+reset cmfb_req cmfb_init cmfb_init_b ready_req ready``
+
+Stacked PMOS header and NMOS pull-down for ``vdd_sw``, the always-on power-good
+detector, and the always-on gates between the sequencer and the analog blocks.
+
+==============  ===========================================  ===============
+net             function                                      in power-down
+==============  ===========================================  ===============
+pd              not enable                                    high
+seq_rst_n       power_good and enable                         low
+bias_en         enable and bias_req (bias_en_b: complement)   low (high)
+reset           pd or reset_req                               high
+cmfb_init       enable and cmfb_req (cmfb_init_b: complement) low (high)
+ready           enable and ready_req                          low
+==============  ===========================================  ===============
+
+clockgen
+--------
+
+``vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop``
+
+comparator
+----------
+
+``vdd_sw vss inp inn latch clk chop ready pd y y_b bitstream chop_out``
+
+StrongARM latch, SR latch (``y``, ``y_b``, 1 for ``inp`` above ``inn``) and one
+register bank on the rising edge of ``clk`` for ``bitstream`` and ``chop_out``, both
+held low while ``ready`` is low.
+
+sequencer
+---------
+
+``vdd vss clk rst_n bias_en reset cmfb_init ready`` (kit standard cells, from
+``rtl/sequencer.sv``). In the macro its outputs are ``bias_req``, ``reset_req``,
+``cmfb_req`` and ``ready_req``.
+
+switches1, caps1, switches2, caps2
+----------------------------------
+
+Stage switches, their phase and DAC decoding (always-on gates on ``vdd``), and the
+capacitor arrays. See the stage description in the datasheet.
