@@ -1,0 +1,136 @@
+"""Figures of the benches, from the records their decks write into $SIGNOFF_DIR.
+
+A deck writes its record with ngspice's wrdata, one time column and one column a vector,
+with the vector names on the first line (wr_singlescale, wr_vecnames).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model
+
+PERIOD = 1e-6
+FIRST_RISE = 0.25e-6
+FULL_SCALE = model.FS_VOLTS
+
+
+def read_record(path, columns):
+    """{name: values} of the named columns of a wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.BadRecord(f"no record {path}")
+    lines = path.read_text().split("\n")
+    names = [word.lower() for word in lines[0].split()]
+    if not names or names[0] != "time" or not set(columns) <= set(names):
+        raise measure.BadRecord(f"{path.name} has columns {names}, not time and {columns}")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise measure.BadRecord(f"{path.name}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) or rows.shape[0] < 2:
+        raise measure.BadRecord(f"{path.name} is garbled or empty")
+    return {name: rows[:, names.index(name)] for name in ("time", *columns)}
+
+
+def at_cycles(time, values, offset):
+    """Values at offset seconds after each rising clock edge that the record covers."""
+    edges = FIRST_RISE + PERIOD * np.arange(int((time[-1] - FIRST_RISE - offset) / PERIOD) + 1)
+    edges = edges[edges + offset >= time[0]]
+    return np.interp(edges + offset, time, values)
+
+
+def bits(record, vdd):
+    """Registered bits, chop bits and ready, one a cycle, read in the middle of phase 2."""
+    grid = {name: measure.logic_levels(at_cycles(record["time"], record[name], 0.75 * PERIOD), vdd)
+            for name in ("bitstream", "chop", "ready")}
+    return grid["bitstream"], grid["chop"], grid["ready"]
+
+
+def first_ready(ready):
+    rising = np.flatnonzero(ready)
+    if rising.size == 0:
+        raise measure.BadRecord("ready never rose")
+    start = rising[0]
+    if not ready[start:].all():
+        raise measure.BadRecord("ready fell again after it rose")
+    return start
+
+
+def demodulated_after_ready(folder, vdd, skip, cycles):
+    record = read_record(Path(folder) / "bits.txt", ["bitstream", "chop", "ready"])
+    bitstream, chop, ready = bits(record, vdd)
+    start = first_ready(ready) + skip
+    if start + cycles > bitstream.size:
+        raise measure.BadRecord(f"the record holds {bitstream.size - start} cycles after the skip, not {cycles}")
+    return measure.demodulate(bitstream[start:start + cycles], chop[start:start + cycles])
+
+
+def agree(folder, vdd):
+    demodulated = demodulated_after_ready(folder, vdd, 32, 256)
+    mean = measure.triangular_mean(demodulated, 256)
+    return {"dc_mean_fs": mean, "dc_error_pct": 100 * abs(mean - 0.5)}
+
+
+def tone(folder, vdd, cycles=2048, cycle_bin=10):
+    demodulated = demodulated_after_ready(folder, vdd, 8, cycles)
+    return {"sndr_db": measure.sndr(demodulated, cycle_bin, model.band_bins(cycles))}
+
+
+def hold(folder, vdd):
+    record = read_record(Path(folder) / "hold.txt", ["held"])
+    held = at_cycles(record["time"], record["held"], 0.45 * PERIOD)
+    moving = np.flatnonzero(np.abs(held) > 0.02)
+    if moving.size == 0:
+        raise measure.BadRecord("the held state never moved")
+    window = held[moving[0] + 1:moving[0] + 21]
+    return {"pole_error_pct": measure.pole_error_pct(window), "held_first_v": float(held[moving[0] + 1])}
+
+
+def gain(folder, vdd, level=0.42):
+    record = read_record(Path(folder) / "gain.txt", ["out", "sum"])
+    out = at_cycles(record["time"], record["out"], -0.005 * PERIOD)
+    error = at_cycles(record["time"], record["sum"], -0.005 * PERIOD)
+    high, low = np.argmin(np.abs(out - level)), np.argmin(np.abs(out + level))
+    if abs(out[high] - level) > 0.05 or abs(out[low] + level) > 0.05:
+        raise measure.BadRecord(f"the output never reached +-{level} V (it spans {out.min():.3f} to {out.max():.3f} V)")
+    return {"gain_db": 20 * np.log10(abs((out[high] - out[low]) / (error[high] - error[low])))}
+
+
+def stability(folder, vdd):
+    figures = {}
+    for name, figure in (("step", "pm_deg"), ("cmstep", "cm_pm_deg")):
+        worst = None
+        for path in sorted(Path(folder).glob(f"{name}_*.txt")):
+            record = read_record(path, ["out"])
+            zeta, _ = measure.step_damping(record["time"], record["out"])
+            margin = measure.phase_margin(zeta)
+            worst = margin if worst is None else min(worst, margin)
+        if worst is None:
+            raise measure.BadRecord(f"no {name}_*.txt record")
+        figures[figure] = worst
+    return figures
+
+
+BENCHES = {"agree": agree, "tone": tone, "hold": hold, "gain": gain, "stability": stability}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m hpdsm.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder, vdd = os.environ.get("SIGNOFF_DIR", "."), float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    try:
+        figures = BENCHES[argv[0]](folder, vdd)
+    except measure.BadRecord as error:
+        print(f"error: {argv[0]}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
