@@ -1,0 +1,97 @@
+comparator decision testbench
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vvdd_sw vdd_sw 0 {vdd}
+vvdd_comp vdd_comp 0 {vdd}
+
+vclk clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclk clk_source clk 200
+xcclk clk vss cparasitic c=50f
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vready ready_source 0 pwl(0 0 1.2u 0 1.201u {vdd})
+rready ready_source ready 10k
+
+* clock generator makes latch and chop
+xclock vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop clockgen
+xcph1 ph1 vss cparasitic c=150f
+xcph2 ph2 vss cparasitic c=150f
+xcph1d ph1d vss cparasitic c=250f
+xcph2d ph2d vss cparasitic c=250f
+xcph1db ph1d_b vss cparasitic c=250f
+xcph2db ph2d_b vss cparasitic c=250f
+xcchop chop vss cparasitic c=25f
+
+* inputs at 0.5 V: -1 mV, +1 mV, -1 mV, +50 uV, -50 uV, each set in the middle of phase 1
+vinp inp_source 0 pwl(0 0.4995 1.75u 0.4995 1.751u 0.5005 2.75u 0.5005 2.751u 0.4995 3.75u 0.4995 3.751u 0.500025 4.75u 0.500025 4.751u 0.499975)
+vinn inn_source 0 pwl(0 0.5005 1.75u 0.5005 1.751u 0.4995 2.75u 0.4995 2.751u 0.5005 3.75u 0.5005 3.751u 0.499975 4.75u 0.499975 4.751u 0.500025)
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+xdut vdd_comp vss inp inn latch clk chop ready pd y y_b bitstream chop_out comparator
+
+* DAC decoding and output loads
+xcy y vss cparasitic c=30f
+xcyb y_b vss cparasitic c=30f
+xcbit bitstream vss cparasitic c=50f
+xcchopout chop_out vss cparasitic c=50f
+
+.save v(clk) v(latch) v(y) v(y_b) v(bitstream) v(chop) v(chop_out) v(inp) v(inn) i(vvdd_comp)
+
+* hint for the bistable loops, the operating point can fail at ss_cold without it
+.nodeset v(xclock.a1)=0 v(xclock.a2)=1 v(xclock.fb1)=0 v(xclock.fb2)=1 v(xclock.slave)=0 v(xclock.master)=0
+.nodeset v(xdut.hold_p)=0 v(xdut.hold_n)=1
+
+.tran 0.5n 6u
+
+* decisions after latch rises near 2, 3, 4 and 5 us
+.meas tran t_latch2 when v(latch)='vdd/2' rise=1 td=1.9u
+.meas tran t_y2 when v(y)='vdd/2' rise=1 td=1.9u
+.meas tran t_latch3 when v(latch)='vdd/2' rise=1 td=2.9u
+.meas tran t_yb3 when v(y_b)='vdd/2' rise=1 td=2.9u
+.meas tran t_latch4 when v(latch)='vdd/2' rise=1 td=3.9u
+.meas tran t_y4 when v(y)='vdd/2' rise=1 td=3.9u
+.meas tran t_latch5 when v(latch)='vdd/2' rise=1 td=4.9u
+.meas tran t_yb5 when v(y_b)='vdd/2' rise=1 td=4.9u
+.meas tran t_decide_1mv_ns param='(t_y2-t_latch2)*1e9'
+.meas tran t_decide_1mv_neg_ns param='(t_yb3-t_latch3)*1e9'
+.meas tran t_decide_50uv_ns param='(t_y4-t_latch4)*1e9'
+.meas tran t_decide_50uv_neg_ns param='(t_yb5-t_latch5)*1e9'
+
+* registered sign, the register edge is at the next clk rise
+.meas tran bit_pos find v(bitstream) at=2.9u
+.meas tran bit_neg find v(bitstream) at=3.9u
+.meas tran bit_pos_50uv find v(bitstream) at=4.9u
+.meas tran bit_neg_50uv find v(bitstream) at=5.9u
+.meas tran sign_pos param='bit_pos > vdd/2 ? 1 : 0'
+.meas tran sign_neg param='bit_neg > vdd/2 ? 1 : 0'
+.meas tran sign_pos_50uv param='bit_pos_50uv > vdd/2 ? 1 : 0'
+.meas tran sign_neg_50uv param='bit_neg_50uv > vdd/2 ? 1 : 0'
+.meas tran bit_before_ready_v max v(bitstream) from=0.2u to=1.2u
+
+* chop_out must carry the chop that was valid before each register edge
+.meas tran chop_before3 find v(chop) at=2.49u
+.meas tran chop_out3 find v(chop_out) at=2.9u
+.meas tran chop_before4 find v(chop) at=3.49u
+.meas tran chop_out4 find v(chop_out) at=3.9u
+.meas tran chop_pair_ok param='(abs(chop_before3-chop_out3) < vdd/2 ? 1 : 0)*(abs(chop_before4-chop_out4) < vdd/2 ? 1 : 0)*(abs(chop_before3-chop_before4) > vdd/2 ? 1 : 0)'
+
+.meas tran t_clk4 when v(clk)='vdd/2' rise=1 td=3.9u
+.meas tran t_clk45 when v(clk)='vdd/2' rise=1 td=4.4u
+.meas tran t_chop4 when v(chop)='vdd/2' cross=1 td=3.9u
+.meas tran chop_hold_ns param='(t_chop4-t_clk4)*1e9'
+.meas tran register_margin_50uv_ns param='(t_clk45-t_y4)*1e9'
+
+* kickback while the input is still, common mode and differential
+.meas tran inp_max max v(inp) from=3.99u to=4.1u
+.meas tran inp_min min v(inp) from=3.99u to=4.1u
+.meas tran kick_mv param='(inp_max-inp_min)*1e3'
+.meas tran diff_max max par('v(inp)-v(inn)') from=3.99u to=4.1u
+.meas tran diff_min min par('v(inp)-v(inn)') from=3.99u to=4.1u
+.meas tran kick_diff_mv param='(diff_max-diff_min)*1e3'
+
+.meas tran icomp avg i(vvdd_comp) from=2u to=6u
+.meas tran idd_ua param='-icomp*1e6'
+
+.end

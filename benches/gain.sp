@@ -1,0 +1,62 @@
+First stage OTA gain from its summing-node error, loaded by stage 2
+
+.include ../spice/stage1.spice
+.include ../spice/stage2.spice
+.param vdc=0.01
+
+vsupply vdd 0 {vdd}
+vbench vbench 0 {vdd}
+ibench vbench ibias 5u
+
+vrefp refp_source 0 0.8
+rrefp refp_source refp 200
+vrefn refn_source 0 0.4
+rrefn refn_source refn 200
+
+* the chopped dc input sits on the stage's resonance, so the held output ramps through the swing
+vinp inp_source 0 {0.6+vdc}
+rinp inp_source inp 1k
+vinn inn_source 0 {0.6-vdc}
+rinn inn_source inn 1k
+
+vclk clk_source 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
+rclk clk_source clk 100
+
+* the sequencer's levels: bias on, cmfb precharge and reset until 3.1 us, y held high
+vbias bias_source 0 {vdd}
+rbias bias_source bias_en 1k
+vbiasb biasb_source 0 0
+rbiasb biasb_source bias_en_b 1k
+vreset reset_source 0 pwl(0 {vdd} 3.1u {vdd} 3.101u 0)
+rreset reset_source reset 1k
+vcmfb cmfb_source 0 pwl(0 {vdd} 3.1u {vdd} 3.101u 0)
+rcmfb cmfb_source cmfb_init 1k
+vcmfbb cmfbb_source 0 pwl(0 0 3.1u 0 3.101u {vdd})
+rcmfbb cmfbb_source cmfb_init_b 1k
+vy y_source 0 {vdd}
+ry y_source y 1k
+vyb yb_source 0 0
+ryb yb_source y_b 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+
+xbias vdd 0 ibias bias_en bias_en_b vbp vbpc vbnc vbcm vsref bias
+xclk vdd vdd 0 clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop clockgen
+xs1 vdd 0 inp inn refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b chop y y_b reset
++ cmfb_init cmfb_init_b bias_en_b vbp vbpc vbnc vbcm v1p v1n v2p v2n stage1
+xs2 vdd 0 v1p v1n refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b y y_b reset
++ cmfb_init cmfb_init_b bias_en_b vbp vbpc vbnc vbcm v2p v2n stage2
+xcmp v2p 0 cparasitic c=20f
+xcmn v2n 0 cparasitic c=20f
+
+.tran 10n 90u
+.control
+save v1p v1n xs1.sum_p xs1.sum_n
+run
+let out = v(v1p) - v(v1n)
+let sum = v(xs1.sum_p) - v(xs1.sum_n)
+set wr_singlescale
+set wr_vecnames
+wrdata gain.txt out sum
+.endc
+.end

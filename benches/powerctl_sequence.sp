@@ -1,0 +1,67 @@
+powerctl sequence testbench
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* enable low, high at 20 us, a 50 ns low pulse at 40 us
+venable enable_source 0 pwl(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0 40.05u 0 40.051u {vdd})
+renable enable_source enable 1k
+
+* sequencer requests, on vdd_sw and low in power-down
+vbias bias_source 0 pwl(0 0 22u 0 22.001u {vdd})
+vreset reset_source 0 pwl(0 0 21u 0 21.001u {vdd} 27u {vdd} 27.001u 0)
+vcmfb cmfb_source 0 pwl(0 0 24u 0 24.001u {vdd} 27u {vdd} 27.001u 0)
+vready ready_source 0 pwl(0 0 35u 0 35.001u {vdd})
+rbias bias_source bias_req 10k
+rreset reset_source reset_req 10k
+rcmfb cmfb_source cmfb_req 10k
+rready ready_source ready_req 10k
+
+xdut vdd vss enable vdd_sw power_good seq_rst_n pd bias_req bias_en bias_en_b reset_req reset
++ cmfb_req cmfb_init cmfb_init_b ready_req ready powerctl
+
+* switched-rail load, 8 uA at 1.2 V
+rload vdd_sw vss 150k
+xcload vdd_sw vss cap_cmim w=25e-6 l=25e-6
+
+* 0.3 pC each cycle from 30 us, like one 250 fF driver edge
+iedge vdd_sw vss pulse(0 1m 30u 0.1n 0.1n 0.1n 1u)
+
+* output loads
+xcpd pd vss cparasitic c=100f
+xcseq seq_rst_n vss cparasitic c=80f
+xcpg power_good vss cparasitic c=10f
+xcbias bias_en vss cparasitic c=20f
+xcbiasb bias_en_b vss cparasitic c=20f
+xcreset reset vss cparasitic c=200f
+xccmfb cmfb_init vss cparasitic c=50f
+xccmfbb cmfb_init_b vss cparasitic c=50f
+xcready ready vss cparasitic c=20f
+
+.save v(enable) v(vdd_sw) v(power_good) v(seq_rst_n) i(vvdd)
+.tran 2n 45u
+
+* power-down
+.meas tran ipd avg i(vvdd) from=10u to=19.5u
+.meas tran ipd_na param='-ipd*1e9'
+.meas tran vsw_pd_v find v(vdd_sw) at=19.5u
+
+* power-up
+.meas tran t_enable when v(enable)='vdd/2' rise=1
+.meas tran t_sw_up when v(vdd_sw)='0.9*vdd' rise=1
+.meas tran t_sw_up_us param='(t_sw_up-t_enable)*1e6'
+.meas tran t_pg when v(power_good)='vdd/2' rise=1
+.meas tran pg_delay_us param='(t_pg-t_enable)*1e6'
+.meas tran pg_on_v find v(vdd_sw) when v(power_good)='vdd/2' rise=1
+.meas tran vsw_on_v find v(vdd_sw) at=38.5u
+.meas tran vsw_min min v(vdd_sw) from=35.5u to=39u
+.meas tran vsw_droop_mv param='(vsw_on_v-vsw_min)*1e3'
+
+* short enable pulse
+.meas tran seq_min min v(seq_rst_n) from=40u to=40.3u
+.meas tran rst_pulse_seen param='seq_min < vdd/2 ? 1 : 0'
+.meas tran vsw_pulse_min_v min v(vdd_sw) from=40u to=40.5u
+.meas tran pg_pulse_min_v min v(power_good) from=40u to=40.5u
+.meas tran seq_after_v find v(seq_rst_n) at=44u
+
+.end
