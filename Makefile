@@ -8,7 +8,7 @@ PYTHON ?= python3
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/spice/%.spice,$(schematics))
 
-.PHONY: all netlists logic logic-bench test clean
+.PHONY: all netlists logic logic-bench test run clean
 
 all: netlists logic
 
@@ -25,6 +25,10 @@ build/spice/%.spice: xschem/%.sch
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# whole modulator at typical: tone record and half-scale dc
+run: all
+	signoff sim signoff/hpdsm.toml tone agree --corner tt --samples 0 --out build/signoff/run
 
 clean:
 	rm -rf build

@@ -26,8 +26,6 @@ xcchop chop vss cparasitic c=30f
 
 .save v(clk) v(ph1) v(ph2) v(ph1d) v(ph2d) v(ph1d_b) v(ph2d_b) v(latch) v(chop) i(vvdd) i(vvdd_sw)
 
-* hint for the bistable loops, the operating point fails at ss_cold without it
-.nodeset v(xdut.a1)=0 v(xdut.a2)=1 v(xdut.fb1)=0 v(xdut.fb2)=1 v(xdut.slave)=0 v(xdut.master)=0
 
 .tran 0.5n 10u
 

@@ -22,17 +22,20 @@ rinn inn_source inn 1k
 vclk clk_source 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
 rclk clk_source clk 100
 
-* the sequencer's levels: bias on, cmfb precharge and reset until 3.1 us, y held high
-vbias bias_source 0 {vdd}
+* the sequencer's levels: bias on from 0.5 us, cmfb precharge and reset until 6.1 us, y held high
+vbias bias_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
 rbias bias_source bias_en 1k
-vbiasb biasb_source 0 0
+vbiasb biasb_source 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 rbiasb biasb_source bias_en_b 1k
-vreset reset_source 0 pwl(0 {vdd} 3.1u {vdd} 3.101u 0)
+vreset reset_source 0 pwl(0 {vdd} 6.1u {vdd} 6.101u 0)
 rreset reset_source reset 1k
-vcmfb cmfb_source 0 pwl(0 {vdd} 3.1u {vdd} 3.101u 0)
+vcmfb cmfb_source 0 pwl(0 {vdd} 6.1u {vdd} 6.101u 0)
 rcmfb cmfb_source cmfb_init 1k
-vcmfbb cmfbb_source 0 pwl(0 0 3.1u 0 3.101u {vdd})
+vcmfbb cmfbb_source 0 pwl(0 0 6.1u 0 6.101u {vdd})
 rcmfbb cmfbb_source cmfb_init_b 1k
+* stage 2 stays at reset: it loads stage 1, and the resonator sees no v2
+vreset2 reset2_source 0 {vdd}
+rreset2 reset2_source reset2 1k
 vy y_source 0 {vdd}
 ry y_source y 1k
 vyb yb_source 0 0
@@ -44,12 +47,14 @@ xbias vdd 0 ibias bias_en bias_en_b vbp vbpc vbnc vbcm vsref bias
 xclk vdd vdd 0 clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop clockgen
 xs1 vdd 0 inp inn refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b chop y y_b reset
 + cmfb_init cmfb_init_b bias_en_b vbp vbpc vbnc vbcm v1p v1n v2p v2n stage1
-xs2 vdd 0 v1p v1n refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b y y_b reset
+xs2 vdd 0 v1p v1n refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b y y_b reset2
 + cmfb_init cmfb_init_b bias_en_b vbp vbpc vbnc vbcm v2p v2n stage2
+.nodeset v(xclk.a1)=0 v(xclk.a2)=1 v(xclk.fb1)=0 v(xclk.fb2)=1 v(xclk.slave)=0 v(xclk.master)=0
+xcclk clk 0 cparasitic c=50f
 xcmp v2p 0 cparasitic c=20f
 xcmn v2n 0 cparasitic c=20f
 
-.tran 10n 90u
+.tran 10n 100u
 .control
 save v1p v1n xs1.sum_p xs1.sum_n
 run

@@ -79,14 +79,17 @@ def tone(folder, vdd, cycles=2048, cycle_bin=10):
     return {"sndr_db": measure.sndr(demodulated, cycle_bin, model.band_bins(cycles))}
 
 
+HOLD_FROM = 10
+
+
 def hold(folder, vdd):
+    """Pole error from 20 held states, from the cycle after the input pulse (cycle 9) has been integrated."""
     record = read_record(Path(folder) / "hold.txt", ["held"])
     held = at_cycles(record["time"], record["held"], 0.45 * PERIOD)
-    moving = np.flatnonzero(np.abs(held) > 0.02)
-    if moving.size == 0:
-        raise measure.BadRecord("the held state never moved")
-    window = held[moving[0] + 1:moving[0] + 21]
-    return {"pole_error_pct": measure.pole_error_pct(window), "held_first_v": float(held[moving[0] + 1])}
+    window = held[HOLD_FROM:HOLD_FROM + 20]
+    if window.size < 20 or np.ptp(window) < 0.02:
+        raise measure.BadRecord("the record holds no 20 moving held states after the pulse")
+    return {"pole_error_pct": measure.pole_error_pct(window), "held_swing_v": float(np.ptp(window))}
 
 
 def gain(folder, vdd, level=0.42):
@@ -99,18 +102,22 @@ def gain(folder, vdd, level=0.42):
     return {"gain_db": 20 * np.log10(abs((out[high] - out[low]) / (error[high] - error[low])))}
 
 
+STEP_AT = {"pm_deg": 10.05e-6, "cm_pm_deg": 14.05e-6}
+STEP_WINDOW = 190e-9
+
+
 def stability(folder, vdd):
+    """Worst phase margin of both stages, from their responses to the reference steps in phase 2."""
+    record = read_record(Path(folder) / "steps.txt", ["d1", "c1", "d2", "c2"])
+    time = record["time"]
     figures = {}
-    for name, figure in (("step", "pm_deg"), ("cmstep", "cm_pm_deg")):
-        worst = None
-        for path in sorted(Path(folder).glob(f"{name}_*.txt")):
-            record = read_record(path, ["out"])
-            zeta, _ = measure.step_damping(record["time"], record["out"])
-            margin = measure.phase_margin(zeta)
-            worst = margin if worst is None else min(worst, margin)
-        if worst is None:
-            raise measure.BadRecord(f"no {name}_*.txt record")
-        figures[figure] = worst
+    for figure, columns in (("pm_deg", ("d1", "d2")), ("cm_pm_deg", ("c1", "c2"))):
+        start = STEP_AT[figure]
+        window = (time >= start) & (time <= start + STEP_WINDOW)
+        if window.sum() < 20:
+            raise measure.BadRecord(f"the record holds too few points after the step at {start * 1e6:.2f} us")
+        margins = [measure.phase_margin(measure.step_damping(time[window], record[name][window])[0]) for name in columns]
+        figures[figure] = min(margins)
     return figures
 
 

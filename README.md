@@ -1,0 +1,90 @@
+# hpdsm: high-pass delta-sigma modulator macro on IHP SG13G2
+
+hpdsm is a second-order, single-bit, fully differential switched-capacitor modulator for
+a microcontroller's sensor ADC. Its two stages resonate at fs/2 instead of integrating
+at DC: each has H(z) = a·z^-1/(1+z^-1), set by a feedback capacitor C3 = 2·C2 that
+subtracts twice the held state every cycle. The input is sampled with alternating
+polarity, so the signal sits at fs/2 beside the noise-transfer zeros while amplifier
+offset and flicker noise stay at DC. The decimator demodulates the bitstream by
+(-1)^n, which returns the signal to baseband and moves offset and flicker out of band.
+A 13 fF resonator capacitor from the second stage into the first spreads the two
+noise-transfer zeros across the band.
+
+The macro runs from one supply of 1.08 to 1.32 V at -40 to 85 C, samples at 1 MHz and
+has a 15.6 kHz band (OSR 32). It uses sg13_lv MOS and cap_cmim only.
+
+```
+            chop                                  y, y_b
+  inp ─┬─▶[ stage1: C1 2Cu │ C2 6Cu │ C3 12Cu ]─v1─▶[ stage2 ]─v2─┬─▶[ comparator ]─▶ bitstream, chop
+  inn ─┘   ota1, switches1, caps1   ▲            ota2, switches2 │   StrongARM, SR,
+                                    └──── Cg (13 fF) ◀───────────┘   register on clk rising
+  refp, refn ─▶ DAC in both stages
+  clk ─▶[ clockgen ]─ ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop
+  ibias ─▶[ bias ]─ vbp vbpc vbnc vbcm vsref
+  enable ─▶[ powerctl ]─ vdd_sw, power_good, always-on gates ─▶[ sequencer ]─ ready
+```
+
+## Results
+
+Every figure below names the run that made it and whether it comes from the schematic
+(transistors with estimated wire loads) or the model. Nothing is drawn or extracted yet.
+
+RESULTS_TABLE
+
+## Required tools and set-up
+
+The sign-off command `signoff` is required: `signoff run signoff/hpdsm.toml` judges the
+project against the specification's limits, and only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is an open item in `signoff/pending`.
+The other tools are ngspice 45 (with the XSPICE d_cosim model and Icarus's ivlng
+library), xschem, yosys with read_slang, Icarus Verilog, OpenROAD with its flow scripts
+(`$FLOW_HOME`), the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy,
+pytest and matplotlib.
+
+| command | what it does |
+|---|---|
+| `make run` | builds everything and runs the whole modulator at typical: the tone record (SNDR) and the half-scale DC input (demodulated mean and its error) |
+| `make test` | builds everything and runs the project's tests (`pytest`) |
+| `bash .ci/run` | what CI runs: installs, builds, tests, then `signoff run` on every configuration |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | in | 5 uA bench current into the pin |
+| inp, inn | in | differential input, common mode 0.6 V, full scale ±0.4 V differential |
+| refp, refn | in | 0.8 V and 0.4 V |
+| clk | in | 1 MHz, 50 % duty; high is phase 1 (sample), low is phase 2 (integrate) |
+| enable | in | high runs the modulator; low powers it down with both integrators at reset |
+| bitstream | out | y[n], 1 for positive, registered on the rising edge of clk at the end of phase 2 of cycle n, low until ready |
+| chop | out | the input polarity of cycle n (1 for crossed), registered with bitstream; d = (2y-1)(1-2chop) |
+| ready | out | bits are valid while high |
+
+The receiver samples bitstream and chop on a rising edge of clk, one cycle after they were
+registered.
+
+## Operation
+
+After enable rises, the switched rail `vdd_sw` comes up and the power-good detector
+releases the sequencer. The sequencer releases the bias at cycle 2, holds both
+integrators at reset while the CMFB sense caps are precharged (`cmfb_init`), releases
+reset at cycle 7, discards 8 bits and raises ready at cycle 15. Any low on enable, however
+short, clears the sequencer through the always-on gate `seq_rst_n` and the sequence
+starts again. In power-down the bias is clamped off, `ibias` is shunted, `vdd_sw` is
+pulled to `vss`, both integrators are shorted, and every PMOS gate of a switch on an
+input or reference pin is high, so the sources see no DC path.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells (ota1, ota2, bias, powerctl, clockgen, comparator, switches1, caps1, switches2, caps2) |
+| `spice/` | upper levels: stage1, stage2, hpdsm_core, hpdsm (kit-cell sequencer), hpdsm_cosim (sequencer in Icarus) |
+| `rtl/` | sequencer RTL, synthesis and its SPICE writer |
+| `flow/` | the sequencer's OpenROAD flow |
+| `benches/` | ngspice testbenches |
+| `hpdsm/` | behavioural model, measurements, post-processing of the benches |
+| `tests/` | pytest tests and the sequencer's Icarus testbench |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `doc/` | blocks and ports, design review, design-failure notes, recorded attempts |
