@@ -2,6 +2,9 @@ Active supply current after ready
 
 .include ../spice/hpdsm.spice
 
+* a whole-circuit record needs about half the iterations with trapezoidal steps at reltol 1e-3
+.option method=trap reltol=1e-3
+
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 ibench vbench ibias 5u
@@ -17,6 +20,7 @@ rinn inn_source inn 1k
 
 vclk clk_source 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
 rclk clk_source clk 100
+xcclk clk 0 cparasitic c=50f
 venable enable_source 0 pwl(0 0 0.3u 0 0.301u {vdd})
 renable enable_source enable 1k
 

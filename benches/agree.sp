@@ -1,6 +1,9 @@
 Whole modulator, half-scale DC input
 
 .include ../spice/hpdsm_cosim.spice
+
+* a whole-circuit record needs about half the iterations with trapezoidal steps at reltol 1e-3
+.option method=trap reltol=1e-3
 .param cycles=320 vdc=0.1 tstart=0
 
 vsupply vdd 0 {vdd}
@@ -20,6 +23,7 @@ rinn inn_source inn 1k
 * clock, high in phase 1 from 0.25 us, and enable
 vclk clk_source 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
 rclk clk_source clk 100
+xcclk clk 0 cparasitic c=50f
 venable enable_source 0 pwl(0 0 1u 0 1.001u {vdd})
 renable enable_source enable 1k
 

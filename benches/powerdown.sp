@@ -18,6 +18,7 @@ rinn inn_source inn 1k
 
 vclk clk_source 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
 rclk clk_source clk 100
+xcclk clk 0 cparasitic c=50f
 venable enable 0 0
 
 xdut vdd 0 ibias inp inn refp refn clk enable bitstream chop ready hpdsm

@@ -1,6 +1,9 @@
 Start-up from power-down, enable rising in each clock phase, flops started at ones
 
 .include ../spice/hpdsm.spice
+
+* a whole-circuit record needs about half the iterations with trapezoidal steps at reltol 1e-3
+.option method=trap reltol=1e-3
 .param trise_a=0.3u trise_b=0.8u
 * the pulse at 24 us is written out in the measures too
 .param tpulse=24u
@@ -22,6 +25,7 @@ rinn inn_source inn 1k
 * clk high from 0.25 us in each cycle; dut a rises with clk high and sees a 50 ns low pulse later
 vclk clk_source 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
 rclk clk_source clk 100
+xcclk clk 0 cparasitic c=50f
 venable_a enable_a_source 0 pwl(0 0 {trise_a} 0 {trise_a+1n} {vdd} {tpulse} {vdd} {tpulse+1n} 0 {tpulse+51n} 0 {tpulse+52n} {vdd})
 renable_a enable_a_source enable_a 1k
 venable_b enable_b_source 0 pwl(0 0 {trise_b} 0 {trise_b+1n} {vdd})

@@ -74,7 +74,10 @@ def agree(folder, vdd):
     return {"dc_mean_fs": mean, "dc_error_pct": 100 * abs(mean - 0.5)}
 
 
-def tone(folder, vdd, cycles=2048, cycle_bin=10):
+def tone(folder, vdd, cycles=None):
+    """SNDR of a record of 1024 cycles (or the deck's cycles) whose tone sits at 4.88 kHz."""
+    cycles = int(float(cycles or os.environ.get("SIGNOFF_CYCLES", "1024")))
+    cycle_bin = round(4882.8125 * cycles / model.CLOCK_HZ)
     demodulated = demodulated_after_ready(folder, vdd, 8, cycles)
     return {"sndr_db": measure.sndr(demodulated, cycle_bin, model.band_bins(cycles))}
 

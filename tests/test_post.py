@@ -62,7 +62,15 @@ def test_tone_of_a_modulated_record(tmp_path):
     from hpdsm import model
     demodulated = model.Loop().run(model.tone(2100, 0.5, cycle_bin=None, frequency=10 * model.CLOCK_HZ / 2048))
     write_bits(tmp_path, *pattern(demodulated[:2060], cycles_before=20))
-    assert 52 < post.tone(tmp_path, VDD)["sndr_db"] < 65
+    assert 52 < post.tone(tmp_path, VDD, cycles=2048)["sndr_db"] < 65
+
+
+def test_tone_refuses_a_record_shorter_than_asked(tmp_path):
+    from hpdsm import model
+    demodulated = model.Loop().run(model.tone(600, 0.5, cycle_bin=None, frequency=4882.8125))
+    write_bits(tmp_path, *pattern(demodulated, cycles_before=20))
+    with pytest.raises(measure.BadRecord):
+        post.tone(tmp_path, VDD, cycles=1024)
 
 
 def test_hold_fits_the_pole(tmp_path):

@@ -63,7 +63,7 @@ T {148 kohm at 1 uA sets the folding nodes near 0.16 V} 130 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MP3 l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 690 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1080 720 0 0 {name=l38 lab=vbp}
-C {lab_pin.sym} 1120 750 0 1 {name=l39 lab=vbcm}
+C {lab_pin.sym} 1120 750 0 1 {name=l39 lab=wc}
 C {lab_pin.sym} 1120 720 0 1 {name=l40 lab=vdd}
 T {3 uA into the sink replica} 1230 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 720 0 0 {name=MN4C l=8u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -78,12 +78,12 @@ C {lab_pin.sym} -20 960 0 0 {name=l46 lab=vbcm}
 C {lab_pin.sym} 20 990 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=l48 lab=vss}
 T {sink replica, fixed part, 2 fingers 8u/8u} 130 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 960 0 0 {name=MN4B l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 960 0 0 {name=MN4B l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 930 0 1 {name=l49 lab=zn}
 C {lab_pin.sym} 1080 960 0 0 {name=l50 lab=vbcm}
 C {lab_pin.sym} 1120 990 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1120 960 0 1 {name=l52 lab=vss}
-T {sink replica, cmfb part, 1 finger 8u/2u, same 2 to 1 mix as the ota sinks} 1230 920 0 0 0.2 0.2 {}
+T {sink replica, cmfb part, 1 finger 8u/8u like every ota sink finger} 1230 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 960 0 0 {name=MP4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 930 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 2180 960 0 0 {name=l54 lab=vbp}
@@ -166,6 +166,12 @@ C {sg13g2_pr/cap_cpara.sym} 2200 2160 0 0 {name=CWVSREF model=cparasitic C=50f s
 C {lab_pin.sym} 2200 2130 0 1 {name=l101 lab=vsref}
 C {lab_pin.sym} 2200 2190 0 1 {name=l102 lab=vss}
 T {estimated wiring of a bias line across the macro} 2330 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP3C l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l901 lab=wc}
+C {lab_pin.sym} -20 2400 0 0 {name=l902 lab=vbpc}
+C {lab_pin.sym} 20 2430 0 1 {name=l903 lab=vbcm}
+C {lab_pin.sym} 20 2400 0 1 {name=l904 lab=vdd}
+T {cascode of the replica source, so it sees the branch-source vsd and not vdd - vbcm} 130 2360 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=ibias}

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=1u w=120u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=1u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ts}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {tail 30 uA, 30 unit fingers of the vbp mirror, vsd 0.4 V at ss_cold} 130 -40 0 0 0.2 0.2 {}
+T {tail 28 uA, 28 unit fingers of the vbp mirror} 130 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTS l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l5 lab=ts}
 C {lab_pin.sym} 1080 0 0 0 {name=l6 lab=bias_en_b}
@@ -21,343 +21,231 @@ C {lab_pin.sym} 2220 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 2180 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 2220 30 0 1 {name=l11 lab=xn}
 C {lab_pin.sym} 2220 0 0 1 {name=l12 lab=tail}
-T {input pair 15 uA each, weak inversion for gm near 20/V, l 0.5u keeps the summing-node load low} 2330 -40 0 0 0.2 0.2 {}
+T {input pair 14 uA each, weak inversion, l 0.5u keeps the summing-node load low} 2330 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=M2 l=0.5u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -20 240 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 20 270 0 1 {name=l15 lab=xp}
 C {lab_pin.sym} 20 240 0 1 {name=l16 lab=tail}
-T {input pair 15 uA each, weak inversion for gm near 20/V, l 0.5u keeps the summing-node load low} 130 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=MSP l=8u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair 14 uA each, weak inversion, l 0.5u keeps the summing-node load low} 130 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=MSP l=8u w=88u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 210 0 1 {name=l17 lab=xp}
 C {lab_pin.sym} 1080 240 0 0 {name=l18 lab=vbcm}
 C {lab_pin.sym} 1120 270 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1120 240 0 1 {name=l20 lab=vss}
-T {fixed sink, 12 fingers 8u/8u, long channel for output resistance at vds 0.16 V} 1230 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 240 0 0 {name=MSN l=8u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed sink, 11 fingers 8u/8u of the 17 at 1 uA each} 1230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 240 0 0 {name=MSN l=8u w=88u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 210 0 1 {name=l21 lab=xn}
 C {lab_pin.sym} 2180 240 0 0 {name=l22 lab=vbcm}
 C {lab_pin.sym} 2220 270 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2220 240 0 1 {name=l24 lab=vss}
-T {fixed sink, 12 fingers 8u/8u, long channel for output resistance at vds 0.16 V} 2330 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MFP l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed sink, 11 fingers 8u/8u of the 17 at 1 uA each} 2330 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MFP l=8u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l25 lab=xp}
 C {lab_pin.sym} -20 480 0 0 {name=l26 lab=cmfb}
 C {lab_pin.sym} 20 510 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 480 0 1 {name=l28 lab=vss}
-T {cmfb sink, 6 fingers 8u/2u, short channel keeps the cmfb node light, sink total 18 uA} 130 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 480 0 0 {name=MFN l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cmfb sink, 6 of the 17 fingers, same 8u/8u finger as the vbcm replica} 130 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 480 0 0 {name=MFN l=8u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 450 0 1 {name=l29 lab=xn}
 C {lab_pin.sym} 1080 480 0 0 {name=l30 lab=cmfb}
 C {lab_pin.sym} 1120 510 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1120 480 0 1 {name=l32 lab=vss}
-T {cmfb sink, 6 fingers 8u/2u, short channel keeps the cmfb node light, sink total 18 uA} 1230 440 0 0 0.2 0.2 {}
+T {cmfb sink, 6 of the 17 fingers, same 8u/8u finger as the vbcm replica} 1230 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MNCP l=8u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 450 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 2180 480 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 2220 510 0 1 {name=l35 lab=xp}
 C {lab_pin.sym} 2220 480 0 1 {name=l36 lab=vss}
-T {nmos cascode 3 uA, fingers 8u/8u for intrinsic gain, density set by vbnc} 2330 440 0 0 0.2 0.2 {}
+T {nmos cascode 3 uA, fingers 8u/8u, density set by vbnc} 2330 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNCN l=8u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} -20 720 0 0 {name=l38 lab=vbnc}
 C {lab_pin.sym} 20 750 0 1 {name=l39 lab=xn}
 C {lab_pin.sym} 20 720 0 1 {name=l40 lab=vss}
-T {nmos cascode 3 uA, fingers 8u/8u for intrinsic gain, density set by vbnc} 130 680 0 0 0.2 0.2 {}
+T {nmos cascode 3 uA, fingers 8u/8u, density set by vbnc} 130 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MPCP l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 690 0 1 {name=l41 lab=pp}
+C {lab_pin.sym} 1120 690 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 1080 720 0 0 {name=l42 lab=vbpc}
-C {lab_pin.sym} 1120 750 0 1 {name=l43 lab=outp}
+C {lab_pin.sym} 1120 750 0 1 {name=l43 lab=pp}
 C {lab_pin.sym} 1120 720 0 1 {name=l44 lab=vdd}
 T {pmos cascode 3 uA, fingers 4u/1u, density set by vbpc} 1230 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 720 0 0 {name=MPCN l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 690 0 1 {name=l45 lab=pn}
+C {lab_pin.sym} 2220 690 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 2180 720 0 0 {name=l46 lab=vbpc}
-C {lab_pin.sym} 2220 750 0 1 {name=l47 lab=outn}
+C {lab_pin.sym} 2220 750 0 1 {name=l47 lab=pn}
 C {lab_pin.sym} 2220 720 0 1 {name=l48 lab=vdd}
 T {pmos cascode 3 uA, fingers 4u/1u, density set by vbpc} 2330 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MLP l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 20 930 0 1 {name=l49 lab=pp}
 C {lab_pin.sym} -20 960 0 0 {name=l50 lab=vbp}
-C {lab_pin.sym} 20 990 0 1 {name=l51 lab=pp}
+C {lab_pin.sym} 20 990 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 960 0 1 {name=l52 lab=vdd}
-T {branch source 3 uA, 3 fingers of the vbp mirror, vsd 0.2 V} 130 920 0 0 0.2 0.2 {}
+T {branch source 3 uA, 3 fingers of the vbp mirror} 130 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=MLN l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 930 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 1120 930 0 1 {name=l53 lab=pn}
 C {lab_pin.sym} 1080 960 0 0 {name=l54 lab=vbp}
-C {lab_pin.sym} 1120 990 0 1 {name=l55 lab=pn}
+C {lab_pin.sym} 1120 990 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1120 960 0 1 {name=l56 lab=vdd}
-T {branch source 3 uA, 3 fingers of the vbp mirror, vsd 0.2 V} 1230 920 0 0 0.2 0.2 {}
+T {branch source 3 uA, 3 fingers of the vbp mirror} 1230 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 960 0 0 {name=MCL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 930 0 1 {name=l57 lab=cmfb}
 C {lab_pin.sym} 2180 960 0 0 {name=l58 lab=bias_en_b}
 C {lab_pin.sym} 2220 990 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 2220 960 0 1 {name=l60 lab=vss}
 T {holds the cmfb node at vss in power-down, small gate for low leakage} 2330 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CSP1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l61 lab=snp}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CSP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l61 lab=sp}
 C {lab_pin.sym} 0 1230 0 1 {name=l62 lab=cmfb}
-T {sense unit, four per side, sets the cmfb divider against the sink gates (50 fF units)} 130 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1200 0 0 {name=CSP2 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 1170 0 1 {name=l63 lab=snp}
+T {sense cap, 200 fF} 130 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 1200 0 0 {name=CSN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 1170 0 1 {name=l63 lab=sn}
 C {lab_pin.sym} 1100 1230 0 1 {name=l64 lab=cmfb}
-T {sense unit, four per side, sets the cmfb divider against the sink gates (50 fF units)} 1230 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 1200 0 0 {name=CSP3 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 1170 0 1 {name=l65 lab=snp}
-C {lab_pin.sym} 2200 1230 0 1 {name=l66 lab=cmfb}
-T {sense unit, four per side, sets the cmfb divider against the sink gates (50 fF units)} 2330 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1440 0 0 {name=CSP4 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1410 0 1 {name=l67 lab=spp}
-C {lab_pin.sym} 0 1470 0 1 {name=l68 lab=cmfb}
-T {sense unit, four per side, sets the cmfb divider against the sink gates (50 fF units)} 130 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1440 0 0 {name=MSOPAN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1410 0 1 {name=l69 lab=snp}
-C {lab_pin.sym} 1080 1440 0 0 {name=l70 lab=cmfb_init_b}
-C {lab_pin.sym} 1120 1470 0 1 {name=l71 lab=outp}
-C {lab_pin.sym} 1120 1440 0 1 {name=l72 lab=vss}
-T {joins the sense caps to the output except while cmfb_init, l 0.3u for mid-rail conduction} 1230 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1440 0 0 {name=MSOPAP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1410 0 1 {name=l73 lab=outp}
-C {lab_pin.sym} 2180 1440 0 0 {name=l74 lab=cmfb_init}
-C {lab_pin.sym} 2220 1470 0 1 {name=l75 lab=snp}
-C {lab_pin.sym} 2220 1440 0 1 {name=l76 lab=vdd}
-T {joins the sense caps to the output except while cmfb_init, l 0.3u for mid-rail conduction} 2330 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MSOPBN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 1 {name=l77 lab=spp}
-C {lab_pin.sym} -20 1680 0 0 {name=l78 lab=cmfb_init_b}
-C {lab_pin.sym} 20 1710 0 1 {name=l79 lab=outp}
-C {lab_pin.sym} 20 1680 0 1 {name=l80 lab=vss}
-T {joins the sense caps to the output except while cmfb_init, l 0.3u for mid-rail conduction} 130 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1680 0 0 {name=MSOPBP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1650 0 1 {name=l81 lab=outp}
-C {lab_pin.sym} 1080 1680 0 0 {name=l82 lab=cmfb_init}
-C {lab_pin.sym} 1120 1710 0 1 {name=l83 lab=spp}
-C {lab_pin.sym} 1120 1680 0 1 {name=l84 lab=vdd}
-T {joins the sense caps to the output except while cmfb_init, l 0.3u for mid-rail conduction} 1230 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1680 0 0 {name=MSRPA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1650 0 1 {name=l85 lab=snp}
-C {lab_pin.sym} 2180 1680 0 0 {name=l86 lab=cmfb_init}
-C {lab_pin.sym} 2220 1710 0 1 {name=l87 lab=refn}
-C {lab_pin.sym} 2220 1680 0 1 {name=l88 lab=vss}
-T {precharges three sense units to refn while cmfb_init, min length for low leakage} 2330 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MSRPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1890 0 1 {name=l89 lab=refp}
-C {lab_pin.sym} -20 1920 0 0 {name=l90 lab=cmfb_init_b}
-C {lab_pin.sym} 20 1950 0 1 {name=l91 lab=spp}
-C {lab_pin.sym} 20 1920 0 1 {name=l92 lab=vdd}
-T {precharges one sense unit to refp while cmfb_init, pmos passes 0.8 V} 130 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1920 0 0 {name=CSN1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 1890 0 1 {name=l93 lab=snn}
-C {lab_pin.sym} 1100 1950 0 1 {name=l94 lab=cmfb}
-T {sense unit, four per side, sets the cmfb divider against the sink gates (50 fF units)} 1230 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 1920 0 0 {name=CSN2 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 1890 0 1 {name=l95 lab=snn}
-C {lab_pin.sym} 2200 1950 0 1 {name=l96 lab=cmfb}
-T {sense unit, four per side, sets the cmfb divider against the sink gates (50 fF units)} 2330 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2160 0 0 {name=CSN3 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2130 0 1 {name=l97 lab=snn}
-C {lab_pin.sym} 0 2190 0 1 {name=l98 lab=cmfb}
-T {sense unit, four per side, sets the cmfb divider against the sink gates (50 fF units)} 130 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 2160 0 0 {name=CSN4 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 2130 0 1 {name=l99 lab=spn}
-C {lab_pin.sym} 1100 2190 0 1 {name=l100 lab=cmfb}
-T {sense unit, four per side, sets the cmfb divider against the sink gates (50 fF units)} 1230 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2160 0 0 {name=MSONAN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 2130 0 1 {name=l101 lab=snn}
-C {lab_pin.sym} 2180 2160 0 0 {name=l102 lab=cmfb_init_b}
-C {lab_pin.sym} 2220 2190 0 1 {name=l103 lab=outn}
-C {lab_pin.sym} 2220 2160 0 1 {name=l104 lab=vss}
-T {joins the sense caps to the output except while cmfb_init, l 0.3u for mid-rail conduction} 2330 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MSONAP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l105 lab=outn}
-C {lab_pin.sym} -20 2400 0 0 {name=l106 lab=cmfb_init}
-C {lab_pin.sym} 20 2430 0 1 {name=l107 lab=snn}
-C {lab_pin.sym} 20 2400 0 1 {name=l108 lab=vdd}
-T {joins the sense caps to the output except while cmfb_init, l 0.3u for mid-rail conduction} 130 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2400 0 0 {name=MSONBN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 2370 0 1 {name=l109 lab=spn}
-C {lab_pin.sym} 1080 2400 0 0 {name=l110 lab=cmfb_init_b}
-C {lab_pin.sym} 1120 2430 0 1 {name=l111 lab=outn}
-C {lab_pin.sym} 1120 2400 0 1 {name=l112 lab=vss}
-T {joins the sense caps to the output except while cmfb_init, l 0.3u for mid-rail conduction} 1230 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2400 0 0 {name=MSONBP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 2370 0 1 {name=l113 lab=outn}
-C {lab_pin.sym} 2180 2400 0 0 {name=l114 lab=cmfb_init}
-C {lab_pin.sym} 2220 2430 0 1 {name=l115 lab=spn}
-C {lab_pin.sym} 2220 2400 0 1 {name=l116 lab=vdd}
-T {joins the sense caps to the output except while cmfb_init, l 0.3u for mid-rail conduction} 2330 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MSRNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2610 0 1 {name=l117 lab=snn}
-C {lab_pin.sym} -20 2640 0 0 {name=l118 lab=cmfb_init}
-C {lab_pin.sym} 20 2670 0 1 {name=l119 lab=refn}
-C {lab_pin.sym} 20 2640 0 1 {name=l120 lab=vss}
-T {precharges three sense units to refn while cmfb_init, min length for low leakage} 130 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2640 0 0 {name=MSRNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 2610 0 1 {name=l121 lab=refp}
-C {lab_pin.sym} 1080 2640 0 0 {name=l122 lab=cmfb_init_b}
-C {lab_pin.sym} 1120 2670 0 1 {name=l123 lab=spn}
-C {lab_pin.sym} 1120 2640 0 1 {name=l124 lab=vdd}
-T {precharges one sense unit to refp while cmfb_init, pmos passes 0.8 V} 1230 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2640 0 0 {name=MSI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 2610 0 1 {name=l125 lab=cmfb}
-C {lab_pin.sym} 2180 2640 0 0 {name=l126 lab=cmfb_init}
-C {lab_pin.sym} 2220 2670 0 1 {name=l127 lab=vbcm}
-C {lab_pin.sym} 2220 2640 0 1 {name=l128 lab=vss}
-T {holds the cmfb node at vbcm while cmfb_init} 2330 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2880 0 0 {name=CRP1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2850 0 1 {name=l129 lab=rnp}
-C {lab_pin.sym} 0 2910 0 1 {name=l130 lab=rb}
-T {refresh unit, four per side, three charged to refn and one to refp weight the reference 3 to 1} 130 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 2880 0 0 {name=CRP2 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 2850 0 1 {name=l131 lab=rnp}
-C {lab_pin.sym} 1100 2910 0 1 {name=l132 lab=rb}
-T {refresh unit, four per side, three charged to refn and one to refp weight the reference 3 to 1} 1230 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 2880 0 0 {name=CRP3 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 2850 0 1 {name=l133 lab=rnp}
-C {lab_pin.sym} 2200 2910 0 1 {name=l134 lab=rb}
-T {refresh unit, four per side, three charged to refn and one to refp weight the reference 3 to 1} 2330 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3120 0 0 {name=CRP4 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 3090 0 1 {name=l135 lab=rpp}
-C {lab_pin.sym} 0 3150 0 1 {name=l136 lab=rb}
-T {refresh unit, four per side, three charged to refn and one to refp weight the reference 3 to 1} 130 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3120 0 0 {name=MROPAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 3090 0 1 {name=l137 lab=rnp}
-C {lab_pin.sym} 1080 3120 0 0 {name=l138 lab=ph1d}
-C {lab_pin.sym} 1120 3150 0 1 {name=l139 lab=outp}
-C {lab_pin.sym} 1120 3120 0 1 {name=l140 lab=vss}
-T {refresh caps to the output in phase 1, l 0.3u for mid-rail conduction} 1230 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 3120 0 0 {name=MROPAP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 3090 0 1 {name=l141 lab=outp}
-C {lab_pin.sym} 2180 3120 0 0 {name=l142 lab=ph1d_b}
-C {lab_pin.sym} 2220 3150 0 1 {name=l143 lab=rnp}
-C {lab_pin.sym} 2220 3120 0 1 {name=l144 lab=vdd}
-T {refresh caps to the output in phase 1, l 0.3u for mid-rail conduction} 2330 3080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3360 0 0 {name=MROPBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3330 0 1 {name=l145 lab=rpp}
-C {lab_pin.sym} -20 3360 0 0 {name=l146 lab=ph1d}
-C {lab_pin.sym} 20 3390 0 1 {name=l147 lab=outp}
-C {lab_pin.sym} 20 3360 0 1 {name=l148 lab=vss}
-T {refresh caps to the output in phase 1, l 0.3u for mid-rail conduction} 130 3320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3360 0 0 {name=MROPBP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 3330 0 1 {name=l149 lab=outp}
-C {lab_pin.sym} 1080 3360 0 0 {name=l150 lab=ph1d_b}
-C {lab_pin.sym} 1120 3390 0 1 {name=l151 lab=rpp}
-C {lab_pin.sym} 1120 3360 0 1 {name=l152 lab=vdd}
-T {refresh caps to the output in phase 1, l 0.3u for mid-rail conduction} 1230 3320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3360 0 0 {name=MRRPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 3330 0 1 {name=l153 lab=rnp}
-C {lab_pin.sym} 2180 3360 0 0 {name=l154 lab=ph2d}
-C {lab_pin.sym} 2220 3390 0 1 {name=l155 lab=refn}
-C {lab_pin.sym} 2220 3360 0 1 {name=l156 lab=vss}
-T {refresh units to refn in phase 2, nmos passes 0.4 V} 2330 3320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MRRPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3570 0 1 {name=l157 lab=refp}
-C {lab_pin.sym} -20 3600 0 0 {name=l158 lab=ph2d_b}
-C {lab_pin.sym} 20 3630 0 1 {name=l159 lab=rpp}
-C {lab_pin.sym} 20 3600 0 1 {name=l160 lab=vdd}
-T {refresh unit to refp in phase 2, pmos passes 0.8 V} 130 3560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 3600 0 0 {name=CRN1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 3570 0 1 {name=l161 lab=rnn}
-C {lab_pin.sym} 1100 3630 0 1 {name=l162 lab=rb}
-T {refresh unit, four per side, three charged to refn and one to refp weight the reference 3 to 1} 1230 3560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 3600 0 0 {name=CRN2 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 3570 0 1 {name=l163 lab=rnn}
-C {lab_pin.sym} 2200 3630 0 1 {name=l164 lab=rb}
-T {refresh unit, four per side, three charged to refn and one to refp weight the reference 3 to 1} 2330 3560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3840 0 0 {name=CRN3 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 3810 0 1 {name=l165 lab=rnn}
-C {lab_pin.sym} 0 3870 0 1 {name=l166 lab=rb}
-T {refresh unit, four per side, three charged to refn and one to refp weight the reference 3 to 1} 130 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 3840 0 0 {name=CRN4 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 3810 0 1 {name=l167 lab=rpn}
-C {lab_pin.sym} 1100 3870 0 1 {name=l168 lab=rb}
-T {refresh unit, four per side, three charged to refn and one to refp weight the reference 3 to 1} 1230 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3840 0 0 {name=MRONAN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 3810 0 1 {name=l169 lab=rnn}
-C {lab_pin.sym} 2180 3840 0 0 {name=l170 lab=ph1d}
-C {lab_pin.sym} 2220 3870 0 1 {name=l171 lab=outn}
-C {lab_pin.sym} 2220 3840 0 1 {name=l172 lab=vss}
-T {refresh caps to the output in phase 1, l 0.3u for mid-rail conduction} 2330 3800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4080 0 0 {name=MRONAP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4050 0 1 {name=l173 lab=outn}
-C {lab_pin.sym} -20 4080 0 0 {name=l174 lab=ph1d_b}
-C {lab_pin.sym} 20 4110 0 1 {name=l175 lab=rnn}
-C {lab_pin.sym} 20 4080 0 1 {name=l176 lab=vdd}
-T {refresh caps to the output in phase 1, l 0.3u for mid-rail conduction} 130 4040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 4080 0 0 {name=MRONBN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4050 0 1 {name=l177 lab=rpn}
-C {lab_pin.sym} 1080 4080 0 0 {name=l178 lab=ph1d}
-C {lab_pin.sym} 1120 4110 0 1 {name=l179 lab=outn}
-C {lab_pin.sym} 1120 4080 0 1 {name=l180 lab=vss}
-T {refresh caps to the output in phase 1, l 0.3u for mid-rail conduction} 1230 4040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 4080 0 0 {name=MRONBP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 4050 0 1 {name=l181 lab=outn}
-C {lab_pin.sym} 2180 4080 0 0 {name=l182 lab=ph1d_b}
-C {lab_pin.sym} 2220 4110 0 1 {name=l183 lab=rpn}
-C {lab_pin.sym} 2220 4080 0 1 {name=l184 lab=vdd}
-T {refresh caps to the output in phase 1, l 0.3u for mid-rail conduction} 2330 4040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4320 0 0 {name=MRRNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4290 0 1 {name=l185 lab=rnn}
-C {lab_pin.sym} -20 4320 0 0 {name=l186 lab=ph2d}
-C {lab_pin.sym} 20 4350 0 1 {name=l187 lab=refn}
-C {lab_pin.sym} 20 4320 0 1 {name=l188 lab=vss}
-T {refresh units to refn in phase 2, nmos passes 0.4 V} 130 4280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 4320 0 0 {name=MRRNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 4290 0 1 {name=l189 lab=refp}
-C {lab_pin.sym} 1080 4320 0 0 {name=l190 lab=ph2d_b}
-C {lab_pin.sym} 1120 4350 0 1 {name=l191 lab=rpn}
-C {lab_pin.sym} 1120 4320 0 1 {name=l192 lab=vdd}
-T {refresh unit to refp in phase 2, pmos passes 0.8 V} 1230 4280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 4320 0 0 {name=MRB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 4290 0 1 {name=l193 lab=rb}
-C {lab_pin.sym} 2180 4320 0 0 {name=l194 lab=ph1}
-C {lab_pin.sym} 2220 4350 0 1 {name=l195 lab=cmfb}
-C {lab_pin.sym} 2220 4320 0 1 {name=l196 lab=vss}
-T {refresh bottom plates to the cmfb node in phase 1, opens first} 2330 4280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4560 0 0 {name=MRB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4530 0 1 {name=l197 lab=rb}
-C {lab_pin.sym} -20 4560 0 0 {name=l198 lab=ph2}
-C {lab_pin.sym} 20 4590 0 1 {name=l199 lab=vbcm}
-C {lab_pin.sym} 20 4560 0 1 {name=l200 lab=vss}
-T {refresh bottom plates to vbcm in phase 2, opens first} 130 4520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 4560 0 0 {name=MCRB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4530 0 1 {name=l201 lab=rb}
-C {lab_pin.sym} 1080 4560 0 0 {name=l202 lab=bias_en_b}
-C {lab_pin.sym} 1120 4590 0 1 {name=l203 lab=vss}
-C {lab_pin.sym} 1120 4560 0 1 {name=l204 lab=vss}
-T {keeps the refresh bottom plates defined in power-down} 1230 4520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 4560 0 0 {name=MCRNP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 4530 0 1 {name=l205 lab=rnp}
-C {lab_pin.sym} 2180 4560 0 0 {name=l206 lab=bias_en_b}
-C {lab_pin.sym} 2220 4590 0 1 {name=l207 lab=vss}
-C {lab_pin.sym} 2220 4560 0 1 {name=l208 lab=vss}
-T {keeps the refresh top plates defined in power-down} 2330 4520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4800 0 0 {name=MCRPP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4770 0 1 {name=l209 lab=rpp}
-C {lab_pin.sym} -20 4800 0 0 {name=l210 lab=bias_en_b}
-C {lab_pin.sym} 20 4830 0 1 {name=l211 lab=vss}
-C {lab_pin.sym} 20 4800 0 1 {name=l212 lab=vss}
-T {keeps the refresh top plates defined in power-down} 130 4760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 4800 0 0 {name=MCRNN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4770 0 1 {name=l213 lab=rnn}
-C {lab_pin.sym} 1080 4800 0 0 {name=l214 lab=bias_en_b}
-C {lab_pin.sym} 1120 4830 0 1 {name=l215 lab=vss}
-C {lab_pin.sym} 1120 4800 0 1 {name=l216 lab=vss}
-T {keeps the refresh top plates defined in power-down} 1230 4760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 4800 0 0 {name=MCRPN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 4770 0 1 {name=l217 lab=rpn}
-C {lab_pin.sym} 2180 4800 0 0 {name=l218 lab=bias_en_b}
-C {lab_pin.sym} 2220 4830 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 2220 4800 0 1 {name=l220 lab=vss}
-T {keeps the refresh top plates defined in power-down} 2330 4760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 5040 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 5010 0 1 {name=l221 lab=outp}
-C {lab_pin.sym} 0 5070 0 1 {name=l222 lab=vss}
-T {estimated output wiring to the next stage} 130 5000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 5040 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 5010 0 1 {name=l223 lab=outn}
-C {lab_pin.sym} 1100 5070 0 1 {name=l224 lab=vss}
-T {estimated output wiring to the next stage} 1230 5000 0 0 0.2 0.2 {}
+T {sense cap, 200 fF} 1230 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1200 0 0 {name=MSPN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1170 0 1 {name=l65 lab=sp}
+C {lab_pin.sym} 2180 1200 0 0 {name=l66 lab=cmfb_init_b}
+C {lab_pin.sym} 2220 1230 0 1 {name=l67 lab=outp}
+C {lab_pin.sym} 2220 1200 0 1 {name=l68 lab=vss}
+T {joins the sense cap to the output except while cmfb_init} 2330 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MSPP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=l69 lab=sp}
+C {lab_pin.sym} -20 1440 0 0 {name=l70 lab=cmfb_init}
+C {lab_pin.sym} 20 1470 0 1 {name=l71 lab=outp}
+C {lab_pin.sym} 20 1440 0 1 {name=l72 lab=vdd}
+T {pmos half, the output swings across mid-rail} 130 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1440 0 0 {name=MSNN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1410 0 1 {name=l73 lab=sn}
+C {lab_pin.sym} 1080 1440 0 0 {name=l74 lab=cmfb_init_b}
+C {lab_pin.sym} 1120 1470 0 1 {name=l75 lab=outn}
+C {lab_pin.sym} 1120 1440 0 1 {name=l76 lab=vss}
+T {joins the sense cap to the output except while cmfb_init} 1230 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1440 0 0 {name=MSNP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1410 0 1 {name=l77 lab=sn}
+C {lab_pin.sym} 2180 1440 0 0 {name=l78 lab=cmfb_init}
+C {lab_pin.sym} 2220 1470 0 1 {name=l79 lab=outn}
+C {lab_pin.sym} 2220 1440 0 1 {name=l80 lab=vdd}
+T {pmos half, the output swings across mid-rail} 2330 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MSI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1650 0 1 {name=l81 lab=cmfb}
+C {lab_pin.sym} -20 1680 0 0 {name=l82 lab=cmfb_init}
+C {lab_pin.sym} 20 1710 0 1 {name=l83 lab=vbcm}
+C {lab_pin.sym} 20 1680 0 1 {name=l84 lab=vss}
+T {holds the cmfb node at vbcm while cmfb_init} 130 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 1680 0 0 {name=CRP1 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 1650 0 1 {name=l85 lab=rp}
+C {lab_pin.sym} 1100 1710 0 1 {name=l86 lab=rb}
+T {refresh unit 200 fF, charged to refn} 1230 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 1680 0 0 {name=CRP2 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 1650 0 1 {name=l87 lab=rp}
+C {lab_pin.sym} 2200 1710 0 1 {name=l88 lab=rb}
+T {refresh unit 200 fF, charged to refn} 2330 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1920 0 0 {name=CRN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1890 0 1 {name=l89 lab=rn}
+C {lab_pin.sym} 0 1950 0 1 {name=l90 lab=rb}
+T {refresh unit 200 fF, charged to refn} 130 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 1920 0 0 {name=CRQ model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 1890 0 1 {name=l91 lab=rq}
+C {lab_pin.sym} 1100 1950 0 1 {name=l92 lab=rb}
+T {refresh unit 200 fF, the only one charged to refp, so the four average 0.5 V} 1230 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1920 0 0 {name=MRPN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1890 0 1 {name=l93 lab=rp}
+C {lab_pin.sym} 2180 1920 0 0 {name=l94 lab=ph1d}
+C {lab_pin.sym} 2220 1950 0 1 {name=l95 lab=sp}
+C {lab_pin.sym} 2220 1920 0 1 {name=l96 lab=vss}
+T {refresh caps onto the sense node in phase 1} 2330 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MRPP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l97 lab=rp}
+C {lab_pin.sym} -20 2160 0 0 {name=l98 lab=ph1d_b}
+C {lab_pin.sym} 20 2190 0 1 {name=l99 lab=sp}
+C {lab_pin.sym} 20 2160 0 1 {name=l100 lab=vdd}
+T {pmos half for the upper swing} 130 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2160 0 0 {name=MRNN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2130 0 1 {name=l101 lab=rn}
+C {lab_pin.sym} 1080 2160 0 0 {name=l102 lab=ph1d}
+C {lab_pin.sym} 1120 2190 0 1 {name=l103 lab=sn}
+C {lab_pin.sym} 1120 2160 0 1 {name=l104 lab=vss}
+T {refresh caps onto the sense node in phase 1} 1230 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2160 0 0 {name=MRNP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 2130 0 1 {name=l105 lab=rn}
+C {lab_pin.sym} 2180 2160 0 0 {name=l106 lab=ph1d_b}
+C {lab_pin.sym} 2220 2190 0 1 {name=l107 lab=sn}
+C {lab_pin.sym} 2220 2160 0 1 {name=l108 lab=vdd}
+T {pmos half for the upper swing} 2330 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MRQN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l109 lab=rq}
+C {lab_pin.sym} -20 2400 0 0 {name=l110 lab=ph1d}
+C {lab_pin.sym} 20 2430 0 1 {name=l111 lab=sn}
+C {lab_pin.sym} 20 2400 0 1 {name=l112 lab=vss}
+T {refresh caps onto the sense node in phase 1} 130 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2400 0 0 {name=MRQP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 2370 0 1 {name=l113 lab=rq}
+C {lab_pin.sym} 1080 2400 0 0 {name=l114 lab=ph1d_b}
+C {lab_pin.sym} 1120 2430 0 1 {name=l115 lab=sn}
+C {lab_pin.sym} 1120 2400 0 1 {name=l116 lab=vdd}
+T {pmos half for the upper swing} 1230 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2400 0 0 {name=MRPR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 2370 0 1 {name=l117 lab=rp}
+C {lab_pin.sym} 2180 2400 0 0 {name=l118 lab=ph2d}
+C {lab_pin.sym} 2220 2430 0 1 {name=l119 lab=refn}
+C {lab_pin.sym} 2220 2400 0 1 {name=l120 lab=vss}
+T {two units to refn in phase 2, nmos passes 0.4 V} 2330 2360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=MRNR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 1 {name=l121 lab=rn}
+C {lab_pin.sym} -20 2640 0 0 {name=l122 lab=ph2d}
+C {lab_pin.sym} 20 2670 0 1 {name=l123 lab=refn}
+C {lab_pin.sym} 20 2640 0 1 {name=l124 lab=vss}
+T {one unit to refn in phase 2} 130 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2640 0 0 {name=MRQR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 2610 0 1 {name=l125 lab=rq}
+C {lab_pin.sym} 1080 2640 0 0 {name=l126 lab=ph2d_b}
+C {lab_pin.sym} 1120 2670 0 1 {name=l127 lab=refp}
+C {lab_pin.sym} 1120 2640 0 1 {name=l128 lab=vdd}
+T {one unit to refp in phase 2, pmos passes 0.8 V} 1230 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2640 0 0 {name=MRB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 2610 0 1 {name=l129 lab=rb}
+C {lab_pin.sym} 2180 2640 0 0 {name=l130 lab=ph1}
+C {lab_pin.sym} 2220 2670 0 1 {name=l131 lab=cmfb}
+C {lab_pin.sym} 2220 2640 0 1 {name=l132 lab=vss}
+T {refresh bottom plates to the cmfb node in phase 1, opens first} 2330 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MRB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 1 {name=l133 lab=rb}
+C {lab_pin.sym} -20 2880 0 0 {name=l134 lab=ph2}
+C {lab_pin.sym} 20 2910 0 1 {name=l135 lab=vbcm}
+C {lab_pin.sym} 20 2880 0 1 {name=l136 lab=vss}
+T {refresh bottom plates to vbcm in phase 2, opens first} 130 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2880 0 0 {name=MCRB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2850 0 1 {name=l137 lab=rb}
+C {lab_pin.sym} 1080 2880 0 0 {name=l138 lab=bias_en_b}
+C {lab_pin.sym} 1120 2910 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1120 2880 0 1 {name=l140 lab=vss}
+T {keeps a refresh plate defined in power-down} 1230 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2880 0 0 {name=MCRP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 2850 0 1 {name=l141 lab=rp}
+C {lab_pin.sym} 2180 2880 0 0 {name=l142 lab=bias_en_b}
+C {lab_pin.sym} 2220 2910 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 2220 2880 0 1 {name=l144 lab=vss}
+T {keeps a refresh plate defined in power-down} 2330 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MCRN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 1 {name=l145 lab=rn}
+C {lab_pin.sym} -20 3120 0 0 {name=l146 lab=bias_en_b}
+C {lab_pin.sym} 20 3150 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 20 3120 0 1 {name=l148 lab=vss}
+T {keeps a refresh plate defined in power-down} 130 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3120 0 0 {name=MCRQ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 3090 0 1 {name=l149 lab=rq}
+C {lab_pin.sym} 1080 3120 0 0 {name=l150 lab=bias_en_b}
+C {lab_pin.sym} 1120 3150 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1120 3120 0 1 {name=l152 lab=vss}
+T {keeps a refresh plate defined in power-down} 1230 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 3120 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2200 3090 0 1 {name=l153 lab=outp}
+C {lab_pin.sym} 2200 3150 0 1 {name=l154 lab=vss}
+T {estimated output wiring to the next stage} 2330 3080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3360 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 3330 0 1 {name=l155 lab=outn}
+C {lab_pin.sym} 0 3390 0 1 {name=l156 lab=vss}
+T {estimated output wiring to the next stage} 130 3320 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=inp}
