@@ -48,12 +48,12 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=y}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=dy_b}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mdyna l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mdyna l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=dy_b}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=ph2d}
 C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=dy_s}
 C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mdynb l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Mdynb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=dy_s}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=y}
 C {lab_pin.sym} 920 30 0 1 {name=l15 sig_type=std_logic lab=vss}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=dy_b}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 sig_type=std_logic lab=dy}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Mdyn l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Mdyn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 sig_type=std_logic lab=dy}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=dy_b}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -78,12 +78,12 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 sig_type=std_logic lab=y_b}
 C {lab_pin.sym} 2120 30 0 1 {name=l31 sig_type=std_logic lab=dny_b}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mdnyna l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mdnyna l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l33 sig_type=std_logic lab=dny_b}
 C {lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=ph2d}
 C {lab_pin.sym} 20 230 0 1 {name=l35 sig_type=std_logic lab=dny_s}
 C {lab_pin.sym} 20 200 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mdnynb l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mdnynb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l37 sig_type=std_logic lab=dny_s}
 C {lab_pin.sym} 280 200 0 0 {name=l38 sig_type=std_logic lab=y_b}
 C {lab_pin.sym} 320 230 0 1 {name=l39 sig_type=std_logic lab=vss}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 620 170 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l42 sig_type=std_logic lab=dny_b}
 C {lab_pin.sym} 620 230 0 1 {name=l43 sig_type=std_logic lab=dny}
 C {lab_pin.sym} 620 200 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mdnyn l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mdnyn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l45 sig_type=std_logic lab=dny}
 C {lab_pin.sym} 880 200 0 0 {name=l46 sig_type=std_logic lab=dny_b}
 C {lab_pin.sym} 920 230 0 1 {name=l47 sig_type=std_logic lab=vss}
@@ -120,171 +120,138 @@ C {lab_pin.sym} 920 370 0 1 {name=l61 sig_type=std_logic lab=cin_o}
 C {lab_pin.sym} 880 400 0 0 {name=l62 sig_type=std_logic lab=ph1d_b}
 C {lab_pin.sym} 920 430 0 1 {name=l63 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 920 400 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Mishn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Mish l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l65 sig_type=std_logic lab=cip_o}
 C {lab_pin.sym} 1180 400 0 0 {name=l66 sig_type=std_logic lab=ph2d}
 C {lab_pin.sym} 1220 430 0 1 {name=l67 sig_type=std_logic lab=cin_o}
 C {lab_pin.sym} 1220 400 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=Mishp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 1 {name=l69 sig_type=std_logic lab=cip_o}
-C {lab_pin.sym} 1480 400 0 0 {name=l70 sig_type=std_logic lab=ph2d_b}
-C {lab_pin.sym} 1520 430 0 1 {name=l71 sig_type=std_logic lab=cin_o}
-C {lab_pin.sym} 1520 400 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mips1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {plates meet at the common mode} 1260 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=Mips1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 370 0 1 {name=l69 sig_type=std_logic lab=cip_s}
+C {lab_pin.sym} 1480 400 0 0 {name=l70 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 1520 430 0 1 {name=l71 sig_type=std_logic lab=vsref}
+C {lab_pin.sym} 1520 400 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=Mips2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l73 sig_type=std_logic lab=cip_s}
-C {lab_pin.sym} 1780 400 0 0 {name=l74 sig_type=std_logic lab=ph1}
-C {lab_pin.sym} 1820 430 0 1 {name=l75 sig_type=std_logic lab=vsref}
+C {lab_pin.sym} 1780 400 0 0 {name=l74 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 1820 430 0 1 {name=l75 sig_type=std_logic lab=sum_p}
 C {lab_pin.sym} 1820 400 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=Mips2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 1 {name=l77 sig_type=std_logic lab=cip_s}
-C {lab_pin.sym} 2080 400 0 0 {name=l78 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 2120 430 0 1 {name=l79 sig_type=std_logic lab=sum_p}
+T {straight: +a2 v1} 1860 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=Mins1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=l77 sig_type=std_logic lab=cin_s}
+C {lab_pin.sym} 2080 400 0 0 {name=l78 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 2120 430 0 1 {name=l79 sig_type=std_logic lab=vsref}
 C {lab_pin.sym} 2120 400 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {straight: +a2 v1} 2160 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mins1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mins2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l81 sig_type=std_logic lab=cin_s}
-C {lab_pin.sym} -20 600 0 0 {name=l82 sig_type=std_logic lab=ph1}
-C {lab_pin.sym} 20 630 0 1 {name=l83 sig_type=std_logic lab=vsref}
+C {lab_pin.sym} -20 600 0 0 {name=l82 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 20 630 0 1 {name=l83 sig_type=std_logic lab=sum_n}
 C {lab_pin.sym} 20 600 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=Mins2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 1 {name=l85 sig_type=std_logic lab=cin_s}
-C {lab_pin.sym} 280 600 0 0 {name=l86 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 320 630 0 1 {name=l87 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 320 600 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {dac: plates shorted to 0.6 V in phase 1, refn on the p side when y is high} -60 710 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=Mdshn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l89 sig_type=std_logic lab=cdp_o}
-C {lab_pin.sym} -20 800 0 0 {name=l90 sig_type=std_logic lab=ph1d}
-C {lab_pin.sym} 20 830 0 1 {name=l91 sig_type=std_logic lab=cdn_o}
-C {lab_pin.sym} 20 800 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=Mdshp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l93 sig_type=std_logic lab=cdp_o}
-C {lab_pin.sym} 280 800 0 0 {name=l94 sig_type=std_logic lab=ph1d_b}
-C {lab_pin.sym} 320 830 0 1 {name=l95 sig_type=std_logic lab=cdn_o}
-C {lab_pin.sym} 320 800 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=Mdpnn l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 770 0 1 {name=l97 sig_type=std_logic lab=cdp_o}
-C {lab_pin.sym} 580 800 0 0 {name=l98 sig_type=std_logic lab=dy}
-C {lab_pin.sym} 620 830 0 1 {name=l99 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 620 800 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {L 0.3u for mid-rail at ss_cold} 660 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=Mdpnp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 770 0 1 {name=l101 sig_type=std_logic lab=cdp_o}
-C {lab_pin.sym} 880 800 0 0 {name=l102 sig_type=std_logic lab=dy_b}
-C {lab_pin.sym} 920 830 0 1 {name=l103 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 920 800 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=Mdppn l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l105 sig_type=std_logic lab=cdp_o}
-C {lab_pin.sym} 1180 800 0 0 {name=l106 sig_type=std_logic lab=dny}
-C {lab_pin.sym} 1220 830 0 1 {name=l107 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 1220 800 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=Mdppp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 1 {name=l109 sig_type=std_logic lab=cdp_o}
-C {lab_pin.sym} 1480 800 0 0 {name=l110 sig_type=std_logic lab=dny_b}
-C {lab_pin.sym} 1520 830 0 1 {name=l111 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 1520 800 0 1 {name=l112 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=Mdnpn l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 1 {name=l113 sig_type=std_logic lab=cdn_o}
-C {lab_pin.sym} 1780 800 0 0 {name=l114 sig_type=std_logic lab=dy}
-C {lab_pin.sym} 1820 830 0 1 {name=l115 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 1820 800 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=Mdnpp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 1 {name=l117 sig_type=std_logic lab=cdn_o}
-C {lab_pin.sym} 2080 800 0 0 {name=l118 sig_type=std_logic lab=dy_b}
-C {lab_pin.sym} 2120 830 0 1 {name=l119 sig_type=std_logic lab=refp}
-C {lab_pin.sym} 2120 800 0 1 {name=l120 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mdnnn l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l121 sig_type=std_logic lab=cdn_o}
-C {lab_pin.sym} -20 1000 0 0 {name=l122 sig_type=std_logic lab=dny}
-C {lab_pin.sym} 20 1030 0 1 {name=l123 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 20 1000 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=Mdnnp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=l125 sig_type=std_logic lab=cdn_o}
-C {lab_pin.sym} 280 1000 0 0 {name=l126 sig_type=std_logic lab=dny_b}
-C {lab_pin.sym} 320 1030 0 1 {name=l127 sig_type=std_logic lab=refn}
-C {lab_pin.sym} 320 1000 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=Mdps1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l129 sig_type=std_logic lab=cdp_s}
-C {lab_pin.sym} 580 1000 0 0 {name=l130 sig_type=std_logic lab=ph1}
-C {lab_pin.sym} 620 1030 0 1 {name=l131 sig_type=std_logic lab=vsref}
-C {lab_pin.sym} 620 1000 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=Mdps2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 970 0 1 {name=l133 sig_type=std_logic lab=cdp_s}
-C {lab_pin.sym} 880 1000 0 0 {name=l134 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 920 1030 0 1 {name=l135 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 920 1000 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Mdns1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l137 sig_type=std_logic lab=cdn_s}
-C {lab_pin.sym} 1180 1000 0 0 {name=l138 sig_type=std_logic lab=ph1}
-C {lab_pin.sym} 1220 1030 0 1 {name=l139 sig_type=std_logic lab=vsref}
-C {lab_pin.sym} 1220 1000 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=Mdns2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 1 {name=l141 sig_type=std_logic lab=cdn_s}
-C {lab_pin.sym} 1480 1000 0 0 {name=l142 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 1520 1030 0 1 {name=l143 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 1520 1000 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=Mdsh l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l85 sig_type=std_logic lab=cdp_o}
+C {lab_pin.sym} -20 800 0 0 {name=l86 sig_type=std_logic lab=ph1d}
+C {lab_pin.sym} 20 830 0 1 {name=l87 sig_type=std_logic lab=cdn_o}
+C {lab_pin.sym} 20 800 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {refp and refn plates meet at 0.6 V} 60 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=Mdpn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 770 0 1 {name=l89 sig_type=std_logic lab=cdp_o}
+C {lab_pin.sym} 280 800 0 0 {name=l90 sig_type=std_logic lab=dy}
+C {lab_pin.sym} 320 830 0 1 {name=l91 sig_type=std_logic lab=refn}
+C {lab_pin.sym} 320 800 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {single devices: nmos on refn, pmos on refp} 360 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=Mdpp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 1 {name=l93 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 580 800 0 0 {name=l94 sig_type=std_logic lab=dny_b}
+C {lab_pin.sym} 620 830 0 1 {name=l95 sig_type=std_logic lab=cdp_o}
+C {lab_pin.sym} 620 800 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=Mdnp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 770 0 1 {name=l97 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 880 800 0 0 {name=l98 sig_type=std_logic lab=dy_b}
+C {lab_pin.sym} 920 830 0 1 {name=l99 sig_type=std_logic lab=cdn_o}
+C {lab_pin.sym} 920 800 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=Mdnn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l101 sig_type=std_logic lab=cdn_o}
+C {lab_pin.sym} 1180 800 0 0 {name=l102 sig_type=std_logic lab=dny}
+C {lab_pin.sym} 1220 830 0 1 {name=l103 sig_type=std_logic lab=refn}
+C {lab_pin.sym} 1220 800 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=Mdps1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 770 0 1 {name=l105 sig_type=std_logic lab=cdp_s}
+C {lab_pin.sym} 1480 800 0 0 {name=l106 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 1520 830 0 1 {name=l107 sig_type=std_logic lab=vsref}
+C {lab_pin.sym} 1520 800 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=Mdps2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 1 {name=l109 sig_type=std_logic lab=cdp_s}
+C {lab_pin.sym} 1780 800 0 0 {name=l110 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 1820 830 0 1 {name=l111 sig_type=std_logic lab=sum_p}
+C {lab_pin.sym} 1820 800 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=Mdns1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 1 {name=l113 sig_type=std_logic lab=cdn_s}
+C {lab_pin.sym} 2080 800 0 0 {name=l114 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 2120 830 0 1 {name=l115 sig_type=std_logic lab=vsref}
+C {lab_pin.sym} 2120 800 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Mdns2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l117 sig_type=std_logic lab=cdn_s}
+C {lab_pin.sym} -20 1000 0 0 {name=l118 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 20 1030 0 1 {name=l119 sig_type=std_logic lab=sum_n}
+C {lab_pin.sym} 20 1000 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {C3: samples its own output, then dumps cross-coupled} -60 1110 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Mc3pon l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l145 sig_type=std_logic lab=c3p_o}
-C {lab_pin.sym} -20 1200 0 0 {name=l146 sig_type=std_logic lab=ph1d}
-C {lab_pin.sym} 20 1230 0 1 {name=l147 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 20 1200 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1170 0 1 {name=l121 sig_type=std_logic lab=c3p_o}
+C {lab_pin.sym} -20 1200 0 0 {name=l122 sig_type=std_logic lab=ph1d}
+C {lab_pin.sym} 20 1230 0 1 {name=l123 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 20 1200 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {600 fF} 60 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=Mc3pop l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1170 0 1 {name=l149 sig_type=std_logic lab=c3p_o}
-C {lab_pin.sym} 280 1200 0 0 {name=l150 sig_type=std_logic lab=ph1d_b}
-C {lab_pin.sym} 320 1230 0 1 {name=l151 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 320 1200 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1170 0 1 {name=l125 sig_type=std_logic lab=c3p_o}
+C {lab_pin.sym} 280 1200 0 0 {name=l126 sig_type=std_logic lab=ph1d_b}
+C {lab_pin.sym} 320 1230 0 1 {name=l127 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 320 1200 0 1 {name=l128 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=Mc3non l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 1 {name=l153 sig_type=std_logic lab=c3n_o}
-C {lab_pin.sym} 580 1200 0 0 {name=l154 sig_type=std_logic lab=ph1d}
-C {lab_pin.sym} 620 1230 0 1 {name=l155 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 620 1200 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1170 0 1 {name=l129 sig_type=std_logic lab=c3n_o}
+C {lab_pin.sym} 580 1200 0 0 {name=l130 sig_type=std_logic lab=ph1d}
+C {lab_pin.sym} 620 1230 0 1 {name=l131 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 620 1200 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=Mc3nop l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1170 0 1 {name=l157 sig_type=std_logic lab=c3n_o}
-C {lab_pin.sym} 880 1200 0 0 {name=l158 sig_type=std_logic lab=ph1d_b}
-C {lab_pin.sym} 920 1230 0 1 {name=l159 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 920 1200 0 1 {name=l160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=Mc3shn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l161 sig_type=std_logic lab=c3p_o}
-C {lab_pin.sym} 1180 1200 0 0 {name=l162 sig_type=std_logic lab=ph2d}
-C {lab_pin.sym} 1220 1230 0 1 {name=l163 sig_type=std_logic lab=c3n_o}
-C {lab_pin.sym} 1220 1200 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=Mc3shp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 1 {name=l165 sig_type=std_logic lab=c3p_o}
-C {lab_pin.sym} 1480 1200 0 0 {name=l166 sig_type=std_logic lab=ph2d_b}
-C {lab_pin.sym} 1520 1230 0 1 {name=l167 sig_type=std_logic lab=c3n_o}
-C {lab_pin.sym} 1520 1200 0 1 {name=l168 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=Mc3ps1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1170 0 1 {name=l169 sig_type=std_logic lab=c3p_s}
-C {lab_pin.sym} 1780 1200 0 0 {name=l170 sig_type=std_logic lab=ph1}
-C {lab_pin.sym} 1820 1230 0 1 {name=l171 sig_type=std_logic lab=vsref}
-C {lab_pin.sym} 1820 1200 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=Mc3ps2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1170 0 1 {name=l173 sig_type=std_logic lab=c3p_s}
-C {lab_pin.sym} 2080 1200 0 0 {name=l174 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 2120 1230 0 1 {name=l175 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 2120 1200 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {crossed: subtracts 2 v each cycle} 2160 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=Mc3ns1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l177 sig_type=std_logic lab=c3n_s}
-C {lab_pin.sym} -20 1400 0 0 {name=l178 sig_type=std_logic lab=ph1}
-C {lab_pin.sym} 20 1430 0 1 {name=l179 sig_type=std_logic lab=vsref}
-C {lab_pin.sym} 20 1400 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=Mc3ns2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1370 0 1 {name=l181 sig_type=std_logic lab=c3n_s}
-C {lab_pin.sym} 280 1400 0 0 {name=l182 sig_type=std_logic lab=ph2}
-C {lab_pin.sym} 320 1430 0 1 {name=l183 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 320 1400 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1170 0 1 {name=l133 sig_type=std_logic lab=c3n_o}
+C {lab_pin.sym} 880 1200 0 0 {name=l134 sig_type=std_logic lab=ph1d_b}
+C {lab_pin.sym} 920 1230 0 1 {name=l135 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 920 1200 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=Mc3sh l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l137 sig_type=std_logic lab=c3p_o}
+C {lab_pin.sym} 1180 1200 0 0 {name=l138 sig_type=std_logic lab=ph2d}
+C {lab_pin.sym} 1220 1230 0 1 {name=l139 sig_type=std_logic lab=c3n_o}
+C {lab_pin.sym} 1220 1200 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=Mc3ps1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 1 {name=l141 sig_type=std_logic lab=c3p_s}
+C {lab_pin.sym} 1480 1200 0 0 {name=l142 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 1520 1230 0 1 {name=l143 sig_type=std_logic lab=vsref}
+C {lab_pin.sym} 1520 1200 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=Mc3ps2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=l145 sig_type=std_logic lab=c3p_s}
+C {lab_pin.sym} 1780 1200 0 0 {name=l146 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 1820 1230 0 1 {name=l147 sig_type=std_logic lab=sum_n}
+C {lab_pin.sym} 1820 1200 0 1 {name=l148 sig_type=std_logic lab=vss}
+T {crossed: subtracts 2 v each cycle} 1860 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=Mc3ns1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 1 {name=l149 sig_type=std_logic lab=c3n_s}
+C {lab_pin.sym} 2080 1200 0 0 {name=l150 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 2120 1230 0 1 {name=l151 sig_type=std_logic lab=vsref}
+C {lab_pin.sym} 2120 1200 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=Mc3ns2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l153 sig_type=std_logic lab=c3n_s}
+C {lab_pin.sym} -20 1400 0 0 {name=l154 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 20 1430 0 1 {name=l155 sig_type=std_logic lab=sum_p}
+C {lab_pin.sym} 20 1400 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {reset of C2} -60 1510 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mrstp l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l185 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -20 1600 0 0 {name=l186 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 20 1630 0 1 {name=l187 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 20 1600 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1570 0 1 {name=l157 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -20 1600 0 0 {name=l158 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 20 1630 0 1 {name=l159 sig_type=std_logic lab=sum_p}
+C {lab_pin.sym} 20 1600 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {long: its leakage integrates on C2} 60 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=Mrstn l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1570 0 1 {name=l189 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 280 1600 0 0 {name=l190 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 320 1630 0 1 {name=l191 sig_type=std_logic lab=sum_n}
-C {lab_pin.sym} 320 1600 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1570 0 1 {name=l161 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 280 1600 0 0 {name=l162 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 320 1630 0 1 {name=l163 sig_type=std_logic lab=sum_n}
+C {lab_pin.sym} 320 1600 0 1 {name=l164 sig_type=std_logic lab=vss}
