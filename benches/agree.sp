@@ -9,6 +9,7 @@ Whole modulator, half-scale DC input
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 ibench vbench ibias 5u
+xcibias ibias 0 cparasitic c=1p
 
 * references and input through their source impedances
 vrefp refp_source 0 0.8

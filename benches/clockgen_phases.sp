@@ -27,6 +27,10 @@ xcchop chop vss cparasitic c=30f
 .save v(clk) v(ph1) v(ph2) v(ph1d) v(ph2d) v(ph1d_b) v(ph2d_b) v(latch) v(chop) i(vvdd) i(vvdd_sw)
 
 
+* phase-2 state for clk low at time zero, the chopper divider holds chop on a floating node
+* and the operating point needs source stepping at ss_cold without these hints
+.nodeset v(chop)=0 v(ph1)=0 v(ph2)=1 v(latch)=1 v(ph2d)=1 v(ph1d)=0
+
 .tran 0.5n 10u
 
 * edges after clk rises at 3.5 us

@@ -39,9 +39,10 @@ xcchopout chop_out vss cparasitic c=50f
 
 .save v(clk) v(latch) v(y) v(y_b) v(bitstream) v(chop) v(chop_out) v(inp) v(inn) i(vvdd_comp)
 
-* hint for the bistable loops, the operating point can fail at ss_cold without it
-.nodeset v(xclock.a1)=0 v(xclock.a2)=1 v(xclock.fb1)=0 v(xclock.fb2)=1 v(xclock.slave)=0 v(xclock.master)=0
-.nodeset v(xdut.hold_p)=0 v(xdut.hold_n)=1
+* phase-2 state for clk low at time zero and a held decision, the operating point falls
+* back to gmin or source stepping without these hints
+.nodeset v(chop)=0 v(ph1)=0 v(ph2)=1 v(latch)=1 v(ph2d)=1 v(ph1d)=0
+.nodeset v(y)=0 v(y_b)=1 v(xdut.op)=1 v(xdut.on)=0.2
 
 .tran 0.5n 6u
 

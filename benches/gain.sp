@@ -7,6 +7,7 @@ First stage OTA gain from its summing-node error, loaded by stage 2
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 ibench vbench ibias 5u
+xcibias ibias 0 cparasitic c=1p
 
 vrefp refp_source 0 0.8
 rrefp refp_source refp 200
@@ -49,7 +50,7 @@ xs1 vdd 0 inp inn refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b chop y y_b res
 + cmfb_init cmfb_init_b bias_en_b vbp vbpc vbnc vbcm v1p v1n v2p v2n stage1
 xs2 vdd 0 v1p v1n refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b y y_b reset2
 + cmfb_init cmfb_init_b bias_en_b vbp vbpc vbnc vbcm v2p v2n stage2
-.nodeset v(xclk.a1)=0 v(xclk.a2)=1 v(xclk.fb1)=0 v(xclk.fb2)=1 v(xclk.slave)=0 v(xclk.master)=0
+.nodeset v(chop)=0 v(ph1)=0 v(ph2)=1 v(latch)=1 v(ph2d)=1 v(ph1d)=0
 xcclk clk 0 cparasitic c=50f
 xcmp v2p 0 cparasitic c=20f
 xcmn v2n 0 cparasitic c=20f

@@ -5,6 +5,7 @@ Power-down current with the clock running
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 ibench vbench ibias 5u
+xcibias ibias 0 cparasitic c=1p
 
 * the sources sit at their running levels, and each pin current is read apart
 vrefp refp_source 0 0.8

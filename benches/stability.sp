@@ -6,7 +6,9 @@ Stage stability from small reference steps in phase 2
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 ibench_a vbench ibias_a 5u
+xcibias_a ibias_a 0 cparasitic c=1p
 ibench_b vbench ibias_b 5u
+xcibias_b ibias_b 0 cparasitic c=1p
 
 * a differential step of 10 mV at 10.05 us and a common-mode step of 5 mV at 14.05 us, both 300 ns into phase 2
 vrefp refp_source 0 pwl(0 0.8 10.05u 0.8 10.051u 0.805 14.05u 0.805 14.051u 0.810)
@@ -43,7 +45,7 @@ vpd pd_source 0 0
 rpd pd_source pd 1k
 
 xclk vdd vdd 0 clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop clockgen
-.nodeset v(xclk.a1)=0 v(xclk.a2)=1 v(xclk.fb1)=0 v(xclk.fb2)=1 v(xclk.slave)=0 v(xclk.master)=0
+.nodeset v(chop)=0 v(ph1)=0 v(ph2)=1 v(latch)=1 v(ph2d)=1 v(ph1d)=0
 
 * a: stage 1 runs, stage 2 holds at reset as its load
 xbias_a vdd 0 ibias_a bias_en bias_en_b vbp_a vbpc_a vbnc_a vbcm_a vsref_a bias

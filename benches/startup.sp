@@ -11,7 +11,9 @@ Start-up from power-down, enable rising in each clock phase, flops started at on
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 ibench_a vbench ibias_a 5u
+xcibias_a ibias_a 0 cparasitic c=1p
 ibench_b vbench ibias_b 5u
+xcibias_b ibias_b 0 cparasitic c=1p
 
 vrefp refp_source 0 0.8
 rrefp refp_source refp 200
