@@ -44,10 +44,10 @@ complements, made by always-on gates, and are high in power-down.
 next rising edge of ``clk`` and precharges the StrongARM latch during phase 1.
 
 ``chop`` is the input polarity (1 for crossed). It toggles on the rising edge of
-``clk``, before ``ph1d`` rises, and is stable through the cycle. On the same edge the
-comparator's output register captures ``y`` and the old ``chop``, so ``bitstream`` and
-``chop_out`` always belong to the same cycle. The receiver samples both on a rising
-edge of ``clk``.
+``clk``, before ``ph1d`` rises, and is stable through the cycle. From the same edge the
+comparator passes ``y`` of the cycle that just ended to ``bitstream``, and the
+complement of the new ``chop`` (the old polarity) to ``chop_out``, so both always
+belong to the same cycle. The receiver samples both on the next rising edge of ``clk``.
 
 ==============================  =============================
 interval                        budget at every corner
@@ -108,9 +108,13 @@ comparator
 
 ``vdd_sw vss inp inn latch clk chop ready pd y y_b bitstream chop_out``
 
-StrongARM latch, SR latch (``y``, ``y_b``, 1 for ``inp`` above ``inn``) and one
-register bank on the rising edge of ``clk`` for ``bitstream`` and ``chop_out``, both
-held low while ``ready`` is low.
+StrongARM latch, SR NOR latch (``y``, ``y_b``, 1 for ``inp`` above ``inn``) and the
+output stage for ``bitstream`` and ``chop_out``, both held low while ``ready`` is low.
+``bitstream`` is a latch that is transparent in phase 1. The SR latch holds ``y``
+through phase 1, so the pair acts as a register on the rising edge of ``clk``.
+``chop_out`` is the complement of ``chop`` gated by ``ready``. It equals the chop bit of
+the cycle that ``bitstream`` carries because ``chop`` toggles on every rising edge of
+``clk`` while the macro runs.
 
 sequencer
 ---------
