@@ -2,8 +2,9 @@ Active supply current after ready
 
 .include ../spice/hpdsm.spice
 
-* a whole-circuit record needs about half the iterations with trapezoidal steps at reltol 1e-3
-.option method=trap reltol=1e-3
+* Newton allows 100 uV on a node, which stalls the steps at clock edges less often than 1 uV
+.option vntol=1e-4
+
 
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}

@@ -2,8 +2,9 @@ Whole modulator, half-scale DC input
 
 .include ../spice/hpdsm_cosim.spice
 
-* a whole-circuit record needs about half the iterations with trapezoidal steps at reltol 1e-3
-.option method=trap reltol=1e-3
+* Newton allows 100 uV on a node, which stalls the steps at clock edges less often than 1 uV
+.option vntol=1e-4
+
 .param cycles=320 vdc=0.1 tstart=0
 
 vsupply vdd 0 {vdd}

@@ -41,11 +41,13 @@ vy y_source 0 {vdd}
 ry y_source y 1k
 vyb yb_source 0 0
 ryb yb_source y_b 1k
-vpd pd_source 0 0
+* the clock generator leaves power-down as in the macro, so chop starts low
+vpd pd_source 0 pwl(0 {vdd} 0.4u {vdd} 0.401u 0)
+vsw vdd_sw 0 pwl(0 0 0.4u 0 0.41u {vdd})
 rpd pd_source pd 1k
 
 xbias vdd 0 ibias bias_en bias_en_b vbp vbpc vbnc vbcm vsref bias
-xclk vdd vdd 0 clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop clockgen
+xclk vdd vdd_sw 0 clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop clockgen
 xs1 vdd 0 inp inn refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b chop y y_b reset
 + cmfb_init cmfb_init_b bias_en_b vbp vbpc vbnc vbcm v1p v1n v2p v2n stage1
 xs2 vdd 0 v1p v1n refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b y y_b reset2

@@ -41,10 +41,12 @@ vy y_source 0 {vdd}
 ry y_source y 1k
 vyb yb_source 0 0
 ryb yb_source y_b 1k
-vpd pd_source 0 0
+* the clock generator leaves power-down as in the macro, so chop starts low
+vpd pd_source 0 pwl(0 {vdd} 0.4u {vdd} 0.401u 0)
+vsw vdd_sw 0 pwl(0 0 0.4u 0 0.41u {vdd})
 rpd pd_source pd 1k
 
-xclk vdd vdd 0 clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop clockgen
+xclk vdd vdd_sw 0 clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop clockgen
 .nodeset v(chop)=0 v(ph1)=0 v(ph2)=1 v(latch)=1 v(ph2d)=1 v(ph1d)=0
 
 * a: stage 1 runs, stage 2 holds at reset as its load

@@ -2,8 +2,9 @@ Start-up from power-down, enable rising in each clock phase, flops started at on
 
 .include ../spice/hpdsm.spice
 
-* a whole-circuit record needs about half the iterations with trapezoidal steps at reltol 1e-3
-.option method=trap reltol=1e-3
+* Newton allows 100 uV on a node, which stalls the steps at clock edges less often than 1 uV
+.option vntol=1e-4
+
 .param trise_a=0.3u trise_b=0.8u
 * the pulse at 24 us is written out in the measures too
 .param tpulse=24u

@@ -1,10 +1,11 @@
-Whole modulator, -6 dBFS tone at bin 5 of 1024 cycles
+Whole modulator, -6 dBFS tone at bin 10 of 2048 cycles
 
 .include ../spice/hpdsm_cosim.spice
 
-* a whole-circuit record needs about half the iterations with trapezoidal steps at reltol 1e-3
-.option method=trap reltol=1e-3
-.param cycles=1024 fin={5/1024*1meg} amp=0.1 tstart=2u
+* Newton allows 100 uV on a node, which stalls the steps at clock edges less often than 1 uV
+.option vntol=1e-4
+
+.param cycles=2048 fin={10/2048*1meg} amp=0.1 tstart=2u
 
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}

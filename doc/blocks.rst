@@ -103,6 +103,16 @@ clockgen
 
 ``vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop``
 
+Non-overlapping phases from ``clk``: ``ph1`` follows ``clk`` high, ``ph2`` low, each
+after the other's delayed copy has fallen. The delayed copies ``ph1d`` and ``ph2d``
+come from a weak inverter on ``vdd`` into the gate of a 6 x 6 um PMOS whose source,
+drain and well sit on ``vdd``, about 0.55 pF while the delay node is below 0.8 V. The
+gate sees no voltage in power-down, when the delay node is high, so it adds no gate
+leakage there. The MIM capacitor first used there stalled the simulator's time steps.
+``latch`` is NOR of ``clk`` and ``ph1``: it fires the comparator once ``ph1`` has
+fallen in phase 2 and stays high until ``clk`` rises. ``chop`` toggles on every rising
+edge of ``clk``.
+
 comparator
 ----------
 

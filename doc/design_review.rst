@@ -34,13 +34,15 @@ project. A second review of the plan added the last three rows.
      - always-on power-good detector holds the sequencer in asynchronous reset until the
        rail is up
      - startup bench at every corner with every sequencer flop started at ones by
-       ``.ic``, enable rising in each clock phase; Icarus reset test from unknown state
+       ``.ic``, enable rising in each clock phase (open: the deck stops with
+       "Timestep too small" before ready); Icarus reset test from unknown state
    * - CI time: a 2048-cycle whole-circuit record at 1.3 to 4.7 s per cycle overruns the
        run limit
      - medium
      - cost per cycle measured first; long runs hold the sequencer in d_cosim; device
        count of the clock generator, comparator and power control cut
-     - cost per cycle and CI wall time in the README
+     - cost per cycle (``benches/cost.sp``, about 4 s a cycle at tt) and CI wall time
+       in the README; the record is still over the CI limit
    * - pole error at ss_hot and over mismatch: budget reached 0.85 % against 1 %
      - medium
      - budget recomputed at 0.77 %; ota1 gain and settling budgets at ss_hot
@@ -50,7 +52,8 @@ project. A second review of the plan added the last three rows.
      - medium
      - sense caps precharged across the capacitive CMFB reference while reset is held
        (``cmfb_init``), never shorted
-     - startup bench ``cm_error_mv`` at every corner
+     - startup bench ``cm_error_mv`` at every corner (open: the deck stops before
+       ready)
    * - half-scale DC reads -0.5 FS because ``chop`` read at clk rising already shows the
        next polarity
      - medium
@@ -81,4 +84,5 @@ project. A second review of the plan added the last three rows.
      - power-good is gated with enable in the always-on domain (``seq_rst_n``), so any low
        on enable resets the sequencer asynchronously
      - startup bench with a 50 ns low pulse on enable (rows ``restart_drop`` and
-       ``restart_time``); Icarus bench with a 20 ns pulse
+       ``restart_time``, open: the deck stops before the pulse); Icarus bench with a
+       20 ns pulse

@@ -5,6 +5,7 @@ with the vector names on the first line (wr_singlescale, wr_vecnames).
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -75,8 +76,8 @@ def agree(folder, vdd):
 
 
 def tone(folder, vdd, cycles=None):
-    """SNDR of a record of 1024 cycles (or the deck's cycles) whose tone sits at 4.88 kHz."""
-    cycles = int(float(cycles or os.environ.get("SIGNOFF_CYCLES", "1024")))
+    """SNDR of a record of 2048 cycles (or SIGNOFF_CYCLES) whose tone sits at 4.88 kHz."""
+    cycles = int(float(cycles or os.environ.get("SIGNOFF_CYCLES", "2048")))
     cycle_bin = round(4882.8125 * cycles / model.CLOCK_HZ)
     demodulated = demodulated_after_ready(folder, vdd, 8, cycles)
     return {"sndr_db": measure.sndr(demodulated, cycle_bin, model.band_bins(cycles))}
@@ -124,7 +125,25 @@ def stability(folder, vdd):
     return figures
 
 
-BENCHES = {"agree": agree, "tone": tone, "hold": hold, "gain": gain, "stability": stability}
+COST_CYCLES = 20
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
+
+
+def cost(folder, vdd):
+    """CPU seconds a cycle, from the analysis times ngspice prints at the stop after ready and at the end."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise measure.BadRecord(f"no log {path}")
+    try:
+        times = [float(word) for word in ANALYSIS_TIME.findall(path.read_text())]
+    except ValueError as error:
+        raise measure.BadRecord(f"run.log: {error}") from None
+    if len(times) != 2 or not 0 < times[0] < times[1]:
+        raise measure.BadRecord(f"run.log holds analysis times {times}, not two rising ones")
+    return {"cycle_cpu_s": (times[1] - times[0]) / COST_CYCLES}
+
+
+BENCHES = {"agree": agree, "cost": cost, "tone": tone, "hold": hold, "gain": gain, "stability": stability}
 
 
 def main(argv):

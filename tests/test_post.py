@@ -122,3 +122,30 @@ def test_gain_from_two_levels(tmp_path):
 
 def test_main_fails_on_an_unknown_bench(capsys):
     assert post.main(["nothing"]) == 2
+
+
+def write_log(folder, times):
+    lines = ["Circuit: cost"] + [f"Total analysis time (seconds) = {time}\nTotal elapsed time (seconds) = 999" for time in times]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_cost_of_a_known_log(tmp_path):
+    write_log(tmp_path, ["10.0", "70.0"])
+    assert post.cost(tmp_path, VDD)["cycle_cpu_s"] == pytest.approx(3.0)
+
+
+def test_cost_refuses_times_in_the_wrong_order(tmp_path):
+    write_log(tmp_path, ["70.0", "10.0"])
+    with pytest.raises(measure.BadRecord):
+        post.cost(tmp_path, VDD)
+
+
+def test_cost_refuses_a_missing_stop_or_a_garbled_time(tmp_path):
+    with pytest.raises(measure.BadRecord):
+        post.cost(tmp_path, VDD)
+    write_log(tmp_path, ["70.0"])
+    with pytest.raises(measure.BadRecord):
+        post.cost(tmp_path, VDD)
+    write_log(tmp_path, ["10.0", "7x0"])
+    with pytest.raises(measure.BadRecord):
+        post.cost(tmp_path, VDD)

@@ -108,12 +108,6 @@ C {lab_pin.sym} -60 400 0 0 {name=l35 sig_type=std_logic lab=ph1}
 N 20 400 100 400 {lab=vss}
 C {lab_pin.sym} 100 400 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {stack and minimum length cut power-down leakage} 230 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 400 0 0 {name=CD1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-N 720 370 800 370 {lab=dly1}
-C {lab_pin.sym} 800 370 0 1 {name=l37 sig_type=std_logic lab=dly1}
-N 720 430 800 430 {lab=vss}
-C {lab_pin.sym} 800 430 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {about 0.4 pF, sets both gaps with the delay devices} 950 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 400 0 0 {name=MPPH1D l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1460 370 1540 370 {lab=vdd_sw}
 C {lab_pin.sym} 1540 370 0 1 {name=l39 sig_type=std_logic lab=vdd_sw}
@@ -286,12 +280,6 @@ C {lab_pin.sym} -60 1720 0 0 {name=l105 sig_type=std_logic lab=ph2}
 N 20 1720 100 1720 {lab=vss}
 C {lab_pin.sym} 100 1720 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {stack and minimum length cut power-down leakage} 230 1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 1720 0 0 {name=CD2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
-N 720 1690 800 1690 {lab=dly2}
-C {lab_pin.sym} 800 1690 0 1 {name=l107 sig_type=std_logic lab=dly2}
-N 720 1750 800 1750 {lab=vss}
-C {lab_pin.sym} 800 1750 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {about 0.4 pF, sets both gaps with the delay devices} 950 1710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1720 0 0 {name=MPPH2D l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1460 1690 1540 1690 {lab=vdd_sw}
 C {lab_pin.sym} 1540 1690 0 1 {name=l109 sig_type=std_logic lab=vdd_sw}
@@ -474,3 +462,24 @@ C {lab_pin.sym} 2100 3040 0 0 {name=l179 sig_type=std_logic lab=pd}
 N 2180 3040 2260 3040 {lab=vss}
 C {lab_pin.sym} 2260 3040 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {rail is dead, pull-down only} 2390 3030 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 400 0 0 {name=MCD1P l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2900 370 2980 370 {lab=vdd}
+C {lab_pin.sym} 2980 370 0 1 {name=l1014 sig_type=std_logic lab=vdd}
+N 2860 400 2820 400 {lab=dly1}
+C {lab_pin.sym} 2820 400 0 0 {name=l1015 sig_type=std_logic lab=dly1}
+N 2900 400 2980 400 {lab=vdd}
+C {lab_pin.sym} 2980 400 0 1 {name=l1016 sig_type=std_logic lab=vdd}
+N 2900 430 2980 430 {lab=vdd}
+C {lab_pin.sym} 2980 430 0 1 {name=l1017 sig_type=std_logic lab=vdd}
+T {0.55 pF of gate below 0.8 V for a 3 ns gap at ff_hot, none across it in power-down; a MIM cap here stalled the time steps} 3110 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 1720 0 0 {name=MCD2P l=6u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2900 1690 2980 1690 {lab=vdd}
+C {lab_pin.sym} 2980 1690 0 1 {name=l1024 sig_type=std_logic lab=vdd}
+N 2860 1720 2820 1720 {lab=dly2}
+C {lab_pin.sym} 2820 1720 0 0 {name=l1025 sig_type=std_logic lab=dly2}
+N 2900 1720 2980 1720 {lab=vdd}
+C {lab_pin.sym} 2980 1720 0 1 {name=l1026 sig_type=std_logic lab=vdd}
+N 2900 1750 2980 1750 {lab=vdd}
+C {lab_pin.sym} 2980 1750 0 1 {name=l1027 sig_type=std_logic lab=vdd}
+T {0.55 pF of gate below 0.8 V for a 3 ns gap at ff_hot, none across it in power-down; a MIM cap here stalled the time steps} 3110 1710 0 0 0.2 0.2 {}

@@ -259,33 +259,33 @@ C {lab_pin.sym} 880 1200 0 0 {name=l166 sig_type=std_logic lab=ph2}
 C {lab_pin.sym} 920 1230 0 1 {name=l167 sig_type=std_logic lab=sum_n}
 C {lab_pin.sym} 920 1200 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {C3: samples its own output, then dumps cross-coupled} -60 1310 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=Mc3pon l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=Mc3pon l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l169 sig_type=std_logic lab=c3p_o}
 C {lab_pin.sym} -20 1400 0 0 {name=l170 sig_type=std_logic lab=ph1d}
 C {lab_pin.sym} 20 1430 0 1 {name=l171 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 1400 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {4.2 pF load, r under 1k} 60 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=Mc3pop l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.2 pF load, under 3k over the swing at ss_cold, where L 0.13u is nearly off at mid-rail} 60 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=Mc3pop l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 1 {name=l173 sig_type=std_logic lab=c3p_o}
 C {lab_pin.sym} 280 1400 0 0 {name=l174 sig_type=std_logic lab=ph1d_b}
 C {lab_pin.sym} 320 1430 0 1 {name=l175 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 320 1400 0 1 {name=l176 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=Mc3non l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=Mc3non l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l177 sig_type=std_logic lab=c3n_o}
 C {lab_pin.sym} 580 1400 0 0 {name=l178 sig_type=std_logic lab=ph1d}
 C {lab_pin.sym} 620 1430 0 1 {name=l179 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 620 1400 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=Mc3nop l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=Mc3nop l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l181 sig_type=std_logic lab=c3n_o}
 C {lab_pin.sym} 880 1400 0 0 {name=l182 sig_type=std_logic lab=ph1d_b}
 C {lab_pin.sym} 920 1430 0 1 {name=l183 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 1400 0 1 {name=l184 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=Mc3sh l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=Mc3sh l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l185 sig_type=std_logic lab=c3p_o}
 C {lab_pin.sym} 1180 1400 0 0 {name=l186 sig_type=std_logic lab=ph2d}
 C {lab_pin.sym} 1220 1430 0 1 {name=l187 sig_type=std_logic lab=c3n_o}
 C {lab_pin.sym} 1220 1400 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {output plates shorted at the common mode, no common-mode charge} 1260 1440 0 0 0.2 0.2 {}
+T {output plates shorted at the common mode (no common-mode charge), L 0.5u for plates near 0.6 V, kept at about 1k because its resistance with C3 adds phase margin} 1260 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=Mc3ps1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l189 sig_type=std_logic lab=c3p_s}
 C {lab_pin.sym} 1480 1400 0 0 {name=l190 sig_type=std_logic lab=ph1}
