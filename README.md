@@ -53,7 +53,9 @@ The whole circuit costs about 4.0 s of CPU a cycle on one thread (cycles 20 to 4
 `benches/cost.sp` at tt, 80.2 s, before the delay-capacitor change; 4.25 s a cycle over
 19.25 cycles after it), so the 2048-cycle tone record needs about 2.3 hours and does not
 fit the bench's 40-minute limit in CI. The last full `signoff run` took 59 minutes for
-its spec check on a shared machine. CI prints its own wall time on its last line.
+its spec check on a shared machine. CI (`bash .ci/run`) on a clean clone took 980 s and
+ended SIGNOFF OPEN. It is short because the whole-circuit decks stop early (see
+`signoff/pending`).
 
 ## Required tools and set-up
 
