@@ -49,9 +49,11 @@ last full run before the stage-1 switch and delay-capacitor changes, where noted
 | sndr | 58.2 dB at -6 dBFS | at least 56 dB | ideal loop | `tests/test_model.py` | model |
 | tone_conversion, dc_conversion, active_current, startup rows | not measured: the whole-circuit decks stop with "Timestep too small" | | | see `signoff/pending` | schematic |
 
-The whole circuit costs about 4.0 s of CPU a cycle on one thread (cycles 20 to 40 of
-`benches/cost.sp` at tt, 80.2 s, before the delay-capacitor change; 4.25 s a cycle over
-19.25 cycles after it), so the 2048-cycle tone record needs about 2.3 hours and does not
+The whole circuit costs about 4.0 s of CPU a cycle on one thread (80.2 s for cycles 20
+to 40 at tt, in a scratch copy of the tone deck of the same form as `benches/cost.sp`,
+before the delay-capacitor change; 4.25 s a cycle over the 19.25 cycles that
+`benches/cost.sp` ran after the first version of that change, with NMOS and PMOS gates,
+before it stopped), so the 2048-cycle tone record needs about 2.3 hours and does not
 fit the bench's 40-minute limit in CI. The last full `signoff run` took 59 minutes for
 its spec check on a shared machine. CI (`bash .ci/run`) on a clean clone took 980 s and
 ended SIGNOFF OPEN. It is short because the whole-circuit decks stop early (see
