@@ -7,10 +7,11 @@ PYTHON ?= python3
 
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/spice/%.spice,$(schematics))
+stimuli := $(patsubst %,build/stimulus/%.spice,whole powerdown startup stage)
 
-.PHONY: all netlists logic logic-bench test run clean
+.PHONY: all netlists stimuli logic logic-bench test run tone-record clean
 
-all: netlists logic
+all: netlists stimuli logic
 
 -include rtl/logic.mk
 
@@ -23,12 +24,23 @@ build/spice/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/spice --netlist_filename $*.spice $<
 	@test -s $@
 
+stimuli: $(stimuli)
+
+build/stimulus/%.spice: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py $* $@
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# whole modulator at typical: tone record and half-scale dc
+# whole modulator at typical: half-scale dc and the first 320 cycles of the tone
 run: all
-	signoff sim signoff/hpdsm.toml tone agree --corner tt --samples 0 --out build/signoff/run
+	signoff sim signoff/hpdsm.toml agree tone_bits --corner tt --samples 0 --at cycles=320 --out build/run
+	@echo "demodulated tone bits after ready:"
+	@$(PYTHON) -m hpdsm.bits build/run/spec/tone_bits/tt*
+
+# the full 2048-cycle tone record at typical, outside CI
+tone-record: all
+	signoff sim signoff/hpdsm.toml tone --corner tt --samples 0 --out build/tone-record
 
 clean:
 	rm -rf build

@@ -1,26 +1,14 @@
 Power-down current with the clock running
 
 .include ../spice/hpdsm.spice
+.include macro_sources.spice
+.include ../build/stimulus/powerdown.spice
 
-vsupply vdd 0 {vdd}
-vbench vbench 0 {vdd}
-ibench vbench ibias 5u
-xcibias ibias 0 cparasitic c=1p
-
-* the sources sit at their running levels, and each pin current is read apart
-vrefp refp_source 0 0.8
-rrefp refp_source refp 200
-vrefn refn_source 0 0.4
-rrefn refn_source refn 200
+* the inputs sit at running levels, and each pin current is read apart
 vinp inp_source 0 0.7
 rinp inp_source inp 1k
 vinn inn_source 0 0.5
 rinn inn_source inn 1k
-
-vclk clk_source 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
-rclk clk_source clk 100
-xcclk clk 0 cparasitic c=50f
-venable enable 0 0
 
 xdut vdd 0 ibias inp inn refp refn clk enable bitstream chop ready hpdsm
 xload1 bitstream 0 cparasitic c=50f

@@ -1,41 +1,27 @@
 Start-up from power-down, enable rising in each clock phase, flops started at ones
 
 .include ../spice/hpdsm.spice
+.include macro_sources.spice
+.include ../build/stimulus/startup.spice
 
 * Newton allows 100 uV on a node, which stalls the steps at clock edges less often than 1 uV
 .option vntol=1e-4
 
-.param trise_a=0.3u trise_b=0.8u
-* the pulse at 24 us is written out in the measures too
-.param tpulse=24u
-
-vsupply vdd 0 {vdd}
-vbench vbench 0 {vdd}
-ibench_a vbench ibias_a 5u
-xcibias_a ibias_a 0 cparasitic c=1p
 ibench_b vbench ibias_b 5u
 xcibias_b ibias_b 0 cparasitic c=1p
 
-vrefp refp_source 0 0.8
-rrefp refp_source refp 200
-vrefn refn_source 0 0.4
-rrefn refn_source refn 200
-vinp inp_source 0 0.6
-rinp inp_source inp 1k
-vinn inn_source 0 0.6
-rinn inn_source inn 1k
+* each macro sees its own small input, so the two never hand their comparators the same tie
+vinp_a inp_a_source 0 0.603
+rinp_a inp_a_source inp_a 1k
+vinn_a inn_a_source 0 0.597
+rinn_a inn_a_source inn_a 1k
+vinp_b inp_b_source 0 0.598
+rinp_b inp_b_source inp_b 1k
+vinn_b inn_b_source 0 0.602
+rinn_b inn_b_source inn_b 1k
 
-* clk high from 0.25 us in each cycle; dut a rises with clk high and sees a 50 ns low pulse later
-vclk clk_source 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
-rclk clk_source clk 100
-xcclk clk 0 cparasitic c=50f
-venable_a enable_a_source 0 pwl(0 0 {trise_a} 0 {trise_a+1n} {vdd} {tpulse} {vdd} {tpulse+1n} 0 {tpulse+51n} 0 {tpulse+52n} {vdd})
-renable_a enable_a_source enable_a 1k
-venable_b enable_b_source 0 pwl(0 0 {trise_b} 0 {trise_b+1n} {vdd})
-renable_b enable_b_source enable_b 1k
-
-xa vdd 0 ibias_a inp inn refp refn clk enable_a bitstream_a chop_a ready_a hpdsm
-xb vdd 0 ibias_b inp inn refp refn clk enable_b bitstream_b chop_b ready_b hpdsm
+xa vdd 0 ibias inp_a inn_a refp refn clk enable_a bitstream_a chop_a ready_a hpdsm
+xb vdd 0 ibias_b inp_b inn_b refp refn clk enable_b bitstream_b chop_b ready_b hpdsm
 xload_a1 bitstream_a 0 cparasitic c=50f
 xload_a2 chop_a 0 cparasitic c=50f
 xload_a3 ready_a 0 cparasitic c=50f
@@ -119,11 +105,11 @@ echo "cm_error_mv = $&cm_a2"
 echo "cm_error_mv = $&cm_b1"
 echo "cm_error_mv = $&cm_b2"
 
-* a short low pulse on enable must drop ready and start again
+* a short low pulse on enable must drop ready and start again; it ends at 24.052 us
 meas tran ta_drop when v(ready_a)=$&half fall=1
 meas tran ta_again when v(ready_a)=$&half rise=2
 let restart_us = (ta_again - 24.052e-6) * 1e6
-let dropped = ta_drop > 24e-6
+let dropped = ta_drop gt 24e-6
 echo "restart_ready_us = $&restart_us"
 echo "ready_dropped = $&dropped"
 .endc

@@ -38,6 +38,18 @@ def logic_levels(volts, vdd):
     return (volts >= 0.5 * vdd).astype(int)
 
 
+def rising_crossings(time, values, level):
+    """Times at which values rise through level, by linear interpolation between samples."""
+    time = _finite(time, "times", least=2)
+    values = _finite(values, "values", least=2)
+    if time.size != values.size or np.any(np.diff(time) < 0):
+        raise BadRecord("times must not fall and must match the values")
+    below = values < level
+    starts = np.flatnonzero(below[:-1] & ~below[1:])
+    fraction = (level - values[starts]) / (values[starts + 1] - values[starts])
+    return time[starts] + fraction * (time[starts + 1] - time[starts])
+
+
 def triangular_mean(values, length=256):
     """Mean through a triangular window of the given length, taken from the start of the record."""
     values = _finite(values, "triangular mean", least=length)

@@ -23,15 +23,15 @@ def read_record(path, columns):
     path = Path(path)
     if not path.is_file():
         raise measure.BadRecord(f"no record {path}")
-    lines = path.read_text().split("\n")
-    names = [word.lower() for word in lines[0].split()]
-    if not names or names[0] != "time" or not set(columns) <= set(names):
-        raise measure.BadRecord(f"{path.name} has columns {names}, not time and {columns}")
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise measure.BadRecord(f"{path.name}: {error}") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or rows.shape[0] < 2:
+    with open(path) as stream:
+        names = [word.lower() for word in stream.readline().split()]
+        if not names or names[0] != "time" or not set(columns) <= set(names):
+            raise measure.BadRecord(f"{path.name} has columns {names}, not time and {columns}")
+        try:
+            rows = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise measure.BadRecord(f"{path.name}: {error}") from None
+    if rows.shape[1] != len(names) or rows.shape[0] < 2:
         raise measure.BadRecord(f"{path.name} is garbled or empty")
     return {name: rows[:, names.index(name)] for name in ("time", *columns)}
 
@@ -44,8 +44,11 @@ def at_cycles(time, values, offset):
 
 
 def bits(record, vdd):
-    """Registered bits, chop bits and ready, one a cycle, read in the middle of phase 2."""
-    grid = {name: measure.logic_levels(at_cycles(record["time"], record[name], 0.75 * PERIOD), vdd)
+    """Registered bits, chop bits and ready, read where the receiver reads them: at each rise of clk."""
+    edges = measure.rising_crossings(record["time"], record["clk"], 0.5 * vdd)
+    if edges.size < 2:
+        raise measure.BadRecord("the record holds fewer than two rising clock edges")
+    grid = {name: measure.logic_levels(np.interp(edges, record["time"], record[name]), vdd)
             for name in ("bitstream", "chop", "ready")}
     return grid["bitstream"], grid["chop"], grid["ready"]
 
@@ -61,7 +64,7 @@ def first_ready(ready):
 
 
 def demodulated_after_ready(folder, vdd, skip, cycles):
-    record = read_record(Path(folder) / "bits.txt", ["bitstream", "chop", "ready"])
+    record = read_record(Path(folder) / "bits.txt", ["clk", "bitstream", "chop", "ready"])
     bitstream, chop, ready = bits(record, vdd)
     start = first_ready(ready) + skip
     if start + cycles > bitstream.size:
@@ -126,21 +129,29 @@ def stability(folder, vdd):
 
 
 COST_CYCLES = 20
-ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
+COUNTERS = {
+    "cycle_cpu_s": re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M),
+    "cycle_iterations": re.compile(r"^Transient iterations = (\S+)", re.M),
+    "cycle_timepoints": re.compile(r"^Transient timepoints = (\S+)", re.M),
+}
 
 
 def cost(folder, vdd):
-    """CPU seconds a cycle, from the analysis times ngspice prints at the stop after ready and at the end."""
+    """CPU seconds, Newton iterations and timepoints a cycle, from ngspice's counters at the stop after ready and at the end."""
     path = Path(folder) / "run.log"
     if not path.is_file():
         raise measure.BadRecord(f"no log {path}")
-    try:
-        times = [float(word) for word in ANALYSIS_TIME.findall(path.read_text())]
-    except ValueError as error:
-        raise measure.BadRecord(f"run.log: {error}") from None
-    if len(times) != 2 or not 0 < times[0] < times[1]:
-        raise measure.BadRecord(f"run.log holds analysis times {times}, not two rising ones")
-    return {"cycle_cpu_s": (times[1] - times[0]) / COST_CYCLES}
+    text = path.read_text()
+    figures = {}
+    for figure, pattern in COUNTERS.items():
+        try:
+            counts = [float(word) for word in pattern.findall(text)]
+        except ValueError as error:
+            raise measure.BadRecord(f"run.log: {error}") from None
+        if len(counts) != 2 or not 0 < counts[0] < counts[1]:
+            raise measure.BadRecord(f"run.log holds {figure} counters {counts}, not two rising ones")
+        figures[figure] = (counts[1] - counts[0]) / COST_CYCLES
+    return figures
 
 
 BENCHES = {"agree": agree, "cost": cost, "tone": tone, "hold": hold, "gain": gain, "stability": stability}

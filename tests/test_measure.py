@@ -115,3 +115,23 @@ def test_average_of_a_ramp_and_a_step():
 def test_average_refuses_a_window_outside_the_record():
     with pytest.raises(measure.BadRecord):
         measure.average(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.5, 2.0)
+
+
+def test_rising_crossings_of_a_sine():
+    time = np.linspace(0, 3e-6, 30001)
+    values = 0.6 + 0.6 * np.sin(2 * np.pi * 1e6 * time - 0.5)
+    crossings = measure.rising_crossings(time, values, 0.6)
+    expected = (0.5 / (2 * np.pi) + np.arange(3)) * 1e-6
+    assert crossings == pytest.approx(expected, abs=1e-10)
+
+
+def test_rising_crossings_skip_falling_edges():
+    time = np.arange(6.0)
+    values = np.array([1.0, 0.0, 0.0, 1.0, 1.0, 0.0])
+    assert list(measure.rising_crossings(time, values, 0.5)) == pytest.approx([2.5])
+
+
+@pytest.mark.parametrize("time, values", [([0, 1], [0, 1, 2]), ([0, 2, 1], [0, 1, 0]), ([0, 1], [0, float("nan")])])
+def test_rising_crossings_refuse_garbled_records(time, values):
+    with pytest.raises(measure.BadRecord):
+        measure.rising_crossings(time, values, 0.5)

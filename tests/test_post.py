@@ -6,16 +6,32 @@ from hpdsm import measure, post
 VDD = 1.2
 
 
-def write_bits(folder, bitstream, chop, ready, name="bits.txt"):
-    """A record on a fine grid: each registered value holds from one rising edge to the next."""
-    time = np.arange(0, len(bitstream) * post.PERIOD + post.FIRST_RISE, post.PERIOD / 20)
-    cycle = np.floor((time - post.FIRST_RISE) / post.PERIOD).astype(int)
-    rows = [time]
+REGISTER_DELAY = 15e-9
+EDGE = 1e-9
+
+
+def ramps(time, changes, values):
+    """A logic waveform that moves to values[n] at changes[n] with 1 ns linear edges."""
+    knots, levels, level = [time[0]], [0.0], 0.0
+    for change, value in zip(changes, values):
+        knots += [change - EDGE / 2, change + EDGE / 2]
+        levels += [level, VDD * value]
+        level = VDD * value
+    return np.interp(time, knots, levels)
+
+
+def write_bits(folder, bitstream, chop, ready, name="bits.txt", change_at=0.5, step=post.PERIOD / 100):
+    """A record with clk: value n is registered change_at periods after rise n, plus the register delay."""
+    cycles = len(bitstream)
+    time = np.arange(0, (cycles + 1) * post.PERIOD + post.FIRST_RISE, step)
+    rises = post.FIRST_RISE + post.PERIOD * np.arange(cycles + 2)
+    clk_changes = np.sort(np.concatenate([rises, rises + 0.5 * post.PERIOD]))
+    rows = [time, ramps(time, clk_changes + EDGE / 2, np.arange(clk_changes.size) % 2 == 0)]
+    changes = rises[:cycles] + change_at * post.PERIOD + REGISTER_DELAY
     for values in (bitstream, chop, ready):
-        level = np.where(cycle >= 0, np.asarray(values)[np.clip(cycle, 0, len(values) - 1)], 0)
-        rows.append(VDD * level)
+        rows.append(ramps(time, changes, np.asarray(values)))
     with open(folder / name, "w") as stream:
-        stream.write("time v(bitstream) v(chop) v(ready)\n".replace("v(", "").replace(")", ""))
+        stream.write("time clk bitstream chop ready\n")
         np.savetxt(stream, np.array(rows).T)
 
 
@@ -43,6 +59,24 @@ def test_agree_sees_a_chop_paired_with_the_next_bit(tmp_path):
     assert post.agree(tmp_path, VDD)["dc_mean_fs"] == pytest.approx(-0.5, abs=0.01)
 
 
+def test_bits_are_read_at_the_rising_clock_edge(tmp_path):
+    bitstream, chop, ready = np.array([0, 1, 1, 0, 1, 0, 0, 1]), np.array([0, 1] * 4), np.ones(8, int)
+    write_bits(tmp_path, bitstream, chop, ready, change_at=0.25)
+    record = post.read_record(tmp_path / "bits.txt", ["clk", "bitstream", "chop", "ready"])
+    read, read_chop, _ = post.bits(record, VDD)
+    assert list(read[1:8]) == list(bitstream[:7])
+    assert list(read_chop[1:8]) == list(chop[:7])
+
+
+def test_bits_refuse_a_pin_that_moves_at_the_clock_edge(tmp_path):
+    bitstream, chop, ready = np.array([0, 1] * 4), np.zeros(8, int), np.ones(8, int)
+    write_bits(tmp_path, bitstream, chop, ready, change_at=1.0 - (REGISTER_DELAY - EDGE / 2) / post.PERIOD,
+               step=EDGE / 4)
+    record = post.read_record(tmp_path / "bits.txt", ["clk", "bitstream", "chop", "ready"])
+    with pytest.raises(measure.BadRecord):
+        post.bits(record, VDD)
+
+
 def test_agree_refuses_a_record_with_no_ready(tmp_path):
     bitstream, chop, ready = pattern(np.ones(400))
     write_bits(tmp_path, bitstream, chop, 0 * ready)
@@ -53,7 +87,7 @@ def test_agree_refuses_a_record_with_no_ready(tmp_path):
 def test_agree_refuses_a_missing_or_garbled_record(tmp_path):
     with pytest.raises(measure.BadRecord):
         post.agree(tmp_path, VDD)
-    (tmp_path / "bits.txt").write_text("time bitstream chop ready\n0 0 0 x\n")
+    (tmp_path / "bits.txt").write_text("time clk bitstream chop ready\n0 0 0 0 x\n1e-6 0 0 0 0\n")
     with pytest.raises(measure.BadRecord):
         post.agree(tmp_path, VDD)
 
@@ -124,18 +158,27 @@ def test_main_fails_on_an_unknown_bench(capsys):
     assert post.main(["nothing"]) == 2
 
 
-def write_log(folder, times):
-    lines = ["Circuit: cost"] + [f"Total analysis time (seconds) = {time}\nTotal elapsed time (seconds) = 999" for time in times]
+def write_log(folder, times, iterations=("1000", "41000"), timepoints=("300", "12300")):
+    lines = ["Circuit: cost"]
+    for time, iteration, timepoint in zip(times, iterations, timepoints):
+        lines += [f"Transient iterations = {iteration}", f"Transient timepoints = {timepoint}",
+                  f"Total analysis time (seconds) = {time}", "Total elapsed time (seconds) = 999"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
 def test_cost_of_a_known_log(tmp_path):
     write_log(tmp_path, ["10.0", "70.0"])
-    assert post.cost(tmp_path, VDD)["cycle_cpu_s"] == pytest.approx(3.0)
+    figures = post.cost(tmp_path, VDD)
+    assert figures["cycle_cpu_s"] == pytest.approx(3.0)
+    assert figures["cycle_iterations"] == pytest.approx(2000)
+    assert figures["cycle_timepoints"] == pytest.approx(600)
 
 
-def test_cost_refuses_times_in_the_wrong_order(tmp_path):
+def test_cost_refuses_counters_in_the_wrong_order(tmp_path):
     write_log(tmp_path, ["70.0", "10.0"])
+    with pytest.raises(measure.BadRecord):
+        post.cost(tmp_path, VDD)
+    write_log(tmp_path, ["10.0", "70.0"], iterations=("41000", "1000"))
     with pytest.raises(measure.BadRecord):
         post.cost(tmp_path, VDD)
 
@@ -149,3 +192,16 @@ def test_cost_refuses_a_missing_stop_or_a_garbled_time(tmp_path):
     write_log(tmp_path, ["10.0", "7x0"])
     with pytest.raises(measure.BadRecord):
         post.cost(tmp_path, VDD)
+
+
+def test_bits_text_of_a_known_pattern(tmp_path):
+    from hpdsm import bits
+    demodulated = np.array([1, 1, -1, 1, -1, -1, 1, -1] * 2, dtype=float)
+    bitstream, chop, ready = pattern(demodulated, cycles_before=4)
+    write_bits(tmp_path, bitstream, chop, ready)
+    assert bits.demodulated_text(tmp_path, VDD).startswith("++-+--+-++-+--+-")
+
+
+def test_bits_text_refuses_a_missing_record(tmp_path):
+    from hpdsm import bits
+    assert bits.main([str(tmp_path)]) == 1
