@@ -7,12 +7,15 @@ vvss vss 0 0
 vvdd_sw vdd_sw 0 pwl(0 {vdd} 6u {vdd} 6.5u 0)
 
 vclk clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-rclk clk_source clk 200
+rclk clk_source clk 100
 xcclk clk vss cparasitic c=50f
 vpd pd_source 0 pwl(0 0 6u 0 6.001u {vdd})
 rpd pd_source pd 1k
+* integrator reset, released after the rise at 1.5 us and high again with pd
+vreset reset_source 0 pwl(0 {vdd} 1.5005u {vdd} 1.5015u 0 6u 0 6.001u {vdd})
+rreset reset_source reset 1k
 
-xdut vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop clockgen
+xdut vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop reset clockgen
 
 * switch gates and the comparator clock
 xcph1 ph1 vss cparasitic c=150f
@@ -26,10 +29,9 @@ xcchop chop vss cparasitic c=30f
 
 .save v(clk) v(ph1) v(ph2) v(ph1d) v(ph2d) v(ph1d_b) v(ph2d_b) v(latch) v(chop) i(vvdd) i(vvdd_sw)
 
-
-* phase-2 state for clk low at time zero, the chopper divider holds chop on a floating node
-* and the operating point needs source stepping at ss_cold without these hints
-.nodeset v(chop)=0 v(ph1)=0 v(ph2)=1 v(latch)=1 v(ph2d)=1 v(ph1d)=0
+* phase-2 state under reset for clk low at time zero; the operating point at ss_cold
+* falls back to source stepping or a transient without these hints
+.nodeset v(ph1)=0 v(ph2)=1 v(ph1d)=0 v(ph2d)=1 v(latch)=0 v(chop)=0
 
 .tran 0.5n 10u
 
@@ -40,7 +42,6 @@ xcchop chop vss cparasitic c=30f
 .meas tran t_ph1_rise when v(ph1)='vdd/2' rise=1 td=3.45u
 .meas tran t_ph1d_rise when v(ph1d)='vdd/2' rise=1 td=3.45u
 .meas tran t_ph1db_fall when v(ph1d_b)='vdd/2' fall=1 td=3.45u
-.meas tran t_chop when v(chop)='vdd/2' cross=1 td=3.45u
 
 * edges after clk falls at 4 us
 .meas tran t_ph1_fall when v(ph1)='vdd/2' fall=1 td=3.95u
@@ -50,11 +51,13 @@ xcchop chop vss cparasitic c=30f
 .meas tran t_ph2_rise when v(ph2)='vdd/2' rise=1 td=3.95u
 .meas tran t_ph2d_rise when v(ph2d)='vdd/2' rise=1 td=3.95u
 .meas tran t_ph2db_fall when v(ph2d_b)='vdd/2' fall=1 td=3.95u
+.meas tran t_chop when v(chop)='vdd/2' cross=1 td=3.95u
 
 * end of the cycle
 .meas tran t_latch_fall when v(latch)='vdd/2' fall=1 td=4.45u
 .meas tran t_ph2_fall_next when v(ph2)='vdd/2' fall=1 td=4.45u
 .meas tran t_ph2d_fall_next when v(ph2d)='vdd/2' fall=1 td=4.45u
+.meas tran t_ph1d_rise_next when v(ph1d)='vdd/2' rise=1 td=4.45u
 
 .meas tran gap_ph2_fall_ns param='(min(t_ph2d_fall, t_ph2db_rise)-t_ph2_fall)*1e9'
 .meas tran gap_ph1_rise_ns param='(min(t_ph1d_rise, t_ph1db_fall)-t_ph1_rise)*1e9'
@@ -63,9 +66,12 @@ xcchop chop vss cparasitic c=30f
 .meas tran gap_min_ns param='min(min(gap_ph2_fall_ns, gap_ph1_rise_ns), min(gap_ph1_fall_ns, gap_ph2_rise_ns))'
 .meas tran nonoverlap_12_ns param='(t_ph2_rise-max(t_ph1d_fall, t_ph1db_rise))*1e9'
 .meas tran nonoverlap_21_ns param='(t_ph1_rise-max(t_ph2d_fall, t_ph2db_rise))*1e9'
+.meas tran chop_to_register_ns param='(t_ph2d_rise-t_chop)*1e9'
 .meas tran latch_after_ph1_ns param='(t_latch_rise-t_ph1_fall)*1e9'
 .meas tran latch_to_ph2d_ns param='(min(t_ph2d_rise, t_ph2db_fall)-t_latch_rise)*1e9'
-.meas tran chop_to_ph1d_ns param='(min(t_ph1d_rise, t_ph1db_fall)-t_chop)*1e9'
+.meas tran chop_after_ph1d_ns param='(t_chop-max(t_ph1d_fall, t_ph1db_rise))*1e9'
+.meas tran chop_to_ph1d_ns param='(t_ph1d_rise_next-t_chop)*1e9'
+.meas tran chop_after_latch_ns param='(t_chop-t_latch_rise)*1e9'
 .meas tran ph1_width_ns param='(t_ph1_fall-t_ph1_rise)*1e9'
 .meas tran ph1d_width_ns param='(t_ph1d_fall-t_ph1d_rise)*1e9'
 .meas tran ph2_width_ns param='(t_ph2_fall_next-t_ph2_rise)*1e9'
@@ -77,12 +83,17 @@ xcchop chop vss cparasitic c=30f
 .meas tran idd_sw_ua param='-isw*1e6'
 .meas tran idd_vdd_ua param='-ivdd*1e6'
 
+* divider and comparator held while reset is high
+.meas tran chop_reset_v max v(chop) from=0.1u to=1.95u
+.meas tran latch_reset_v max v(latch) from=0.1u to=1.45u
+
 * power-down, clk still running
 .meas tran ph1db_pd_v find v(ph1d_b) at=9.7u
 .meas tran ph2db_pd_v find v(ph2d_b) at=9.7u
 .meas tran ph1d_pd_v max v(ph1d) from=8u to=10u
 .meas tran ph2d_pd_v max v(ph2d) from=8u to=10u
 .meas tran latch_pd_v max v(latch) from=8u to=10u
+.meas tran chop_pd_v max v(chop) from=8u to=10u
 .meas tran ipd avg i(vvdd) from=8u to=10u
 .meas tran ipd_na param='-ipd*1e9'
 

@@ -9,13 +9,18 @@ renable enable_source enable 1k
 
 * sequencer requests, on vdd_sw and low in power-down
 vbias bias_source 0 pwl(0 0 22u 0 22.001u {vdd})
-vreset reset_source 0 pwl(0 0 21u 0 21.001u {vdd} 27u {vdd} 27.001u 0)
 vcmfb cmfb_source 0 pwl(0 0 24u 0 24.001u {vdd} 27u {vdd} 27.001u 0)
 vready ready_source 0 pwl(0 0 35u 0 35.001u {vdd})
 rbias bias_source bias_req 10k
-rreset reset_source reset_req 10k
 rcmfb cmfb_source cmfb_req 10k
 rready ready_source ready_req 10k
+
+* reset_req is high while the sequencer is held in reset, so it rises with vdd_sw;
+* an inverter on vdd_sw stands in for the sequencer's output cell
+vreset reset_source 0 pwl(0 0 27u 0 27.001u {vdd} 40u {vdd} 40.001u 0)
+rreset reset_source reset_in 1k
+xresetp reset_req reset_in vdd_sw vdd_sw sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+xresetn reset_req reset_in vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 
 xdut vdd vss enable vdd_sw power_good seq_rst_n pd bias_req bias_en bias_en_b reset_req reset
 + cmfb_req cmfb_init cmfb_init_b ready_req ready powerctl
@@ -38,7 +43,7 @@ xccmfb cmfb_init vss cparasitic c=50f
 xccmfbb cmfb_init_b vss cparasitic c=50f
 xcready ready vss cparasitic c=20f
 
-.save v(enable) v(vdd_sw) v(power_good) v(seq_rst_n) i(vvdd)
+.save v(enable) v(vdd_sw) v(power_good) v(seq_rst_n) v(reset) i(vvdd)
 .tran 2n 45u
 
 * power-down
@@ -53,6 +58,7 @@ xcready ready vss cparasitic c=20f
 .meas tran t_pg when v(power_good)='vdd/2' rise=1
 .meas tran pg_delay_us param='(t_pg-t_enable)*1e6'
 .meas tran pg_on_v find v(vdd_sw) when v(power_good)='vdd/2' rise=1
+.meas tran reset_wake_v min v(reset) from=19.9u to=21u
 .meas tran vsw_on_v find v(vdd_sw) at=38.5u
 .meas tran vsw_min min v(vdd_sw) from=35.5u to=39u
 .meas tran vsw_droop_mv param='(vsw_on_v-vsw_min)*1e3'
@@ -63,5 +69,7 @@ xcready ready vss cparasitic c=20f
 .meas tran vsw_pulse_min_v min v(vdd_sw) from=40u to=40.5u
 .meas tran pg_pulse_min_v min v(power_good) from=40u to=40.5u
 .meas tran seq_after_v find v(seq_rst_n) at=44u
+.meas tran reset_pulse_v max v(reset) from=40u to=40.3u
+.meas tran reset_after_v find v(reset) at=44u
 
 .end

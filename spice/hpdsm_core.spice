@@ -8,11 +8,11 @@
 xpwr vdd vss enable vdd_sw power_good seq_rst_n pd bias_req bias_en bias_en_b reset_req reset
 + cmfb_req cmfb_init cmfb_init_b ready_req ready powerctl
 xbias vdd vss ibias bias_en bias_en_b vbp vbpc vbnc vbcm vsref bias
-xclk vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop_phase clockgen
+xclk vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop_phase reset clockgen
 
 xs1 vdd vss inp inn refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b chop_phase y y_b reset
 + cmfb_init cmfb_init_b bias_en_b vbp vbpc vbnc vbcm v1p v1n v2p v2n stage1
 xs2 vdd vss v1p v1n refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b y y_b reset
 + cmfb_init cmfb_init_b bias_en_b vbp vbpc vbnc vbcm v2p v2n stage2
-xcmp vdd_sw vss v2p v2n latch clk chop_phase ready pd y y_b bitstream chop comparator
+xcmp vdd_sw vss v2p v2n latch ph1d ph1d_b ph2d chop_phase ready reset pd y y_b bitstream chop comparator
 .ends hpdsm_core
