@@ -1,4 +1,5 @@
 Output register timing and pattern at the receiver's clock edge
+
 vsupply vdd 0 {vdd}
 
 vclk clk_source 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
@@ -35,7 +36,8 @@ xcyb y_b 0 cparasitic c=30f
 xcreset reset 0 cparasitic c=200f
 xcseq seq_rst_n 0 cparasitic c=20f
 
-* second-stage output: a tie until cycle 8, then a known sign each cycle
+* second-stage output: a tie until cycle 8, then a known sign each cycle, set in the middle of
+* phase 2; the post takes the expected bit from the sign of these sources at each rise of latch
 vinp inp_source 0 pwl(
 + 0 0.5 8u 0.5 8.001u 0.55 9u 0.55
 + 9.001u 0.4995 10u 0.4995 10.001u 0.49995 11u 0.49995
@@ -70,8 +72,9 @@ xload1 bitstream 0 cparasitic c=50f
 xload2 chop 0 cparasitic c=50f
 xload3 ready 0 cparasitic c=50f
 
-* breakpoints every 0.1 ns for 3 ns and every 0.5 ns to 40 ns after each clock edge, and after
-* the start and the enable edge, so that no long step lands on a delayed-phase edge
+* breakpoints every 0.1 ns for 3 ns and every 0.5 ns to 40 ns after each edge of vclk (first rise
+* 0.25 us, period 1 us) and after the start and the enable edge, so that no long step lands on a
+* delayed-phase edge; the first comb repeats every period
 vcomb comb 0 pwl(0n 0 250.1n 0 250.2n 0 250.3n 0 250.4n 0 250.5n 0 250.6n 0 250.7n 0 250.8n 0 250.9n 0 251n 0 251.1n
 + 0 251.2n 0 251.3n 0 251.4n 0 251.5n 0 251.6n 0 251.7n 0 251.8n 0 251.9n 0 252n 0 252.1n 0 252.2n 0
 + 252.3n 0 252.4n 0 252.5n 0 252.6n 0 252.7n 0 252.8n 0 252.9n 0 253n 0 253.5n 0 254n 0 254.5n 0 255n

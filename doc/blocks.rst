@@ -41,13 +41,19 @@ chopper, DAC, C3 output-side and resonator switches. ``ph1d_b`` and ``ph2d_b`` a
 complements, made by always-on gates, and are high in power-down.
 
 ``latch`` rises after ``ph1`` falls and stays high through phase 2. It falls at the
-next rising edge of ``clk`` and precharges the StrongARM latch during phase 1.
+next rising edge of ``clk`` and precharges the StrongARM latch during phase 1. It stays
+low while ``reset`` is high, so the comparator does not evaluate while both stages sit
+at reset.
 
-``chop`` is the input polarity (1 for crossed). It toggles on the rising edge of
-``clk``, before ``ph1d`` rises, and is stable through the cycle. From the same edge the
-comparator passes ``y`` of the cycle that just ended to ``bitstream``, and the
-complement of the new ``chop`` (the old polarity) to ``chop_out``, so both always
-belong to the same cycle. The receiver samples both on the next rising edge of ``clk``.
+``chop`` is the input polarity (1 for crossed). It toggles in phase 2, once ``ph1d_b``
+has risen and the input switches are open, and is stable through phase 1. It is 0 while
+``reset`` is high, so the first cycle after reset samples straight.
+
+The comparator decides ``y`` just after ``latch`` rises. Its output register is written
+while ``ph2d`` is high. ``y`` and ``chop`` are still in that window, so ``bitstream`` and
+``chop_out`` change only as ``ph2d`` rises, 15 to 30 ns after ``clk`` falls. ``bitstream``
+carries ``y[n]`` and ``chop_out`` the polarity that phase 1 of cycle n used. The receiver
+samples both on the next rising edge of ``clk``, half a cycle later.
 
 ==============================  =============================
 interval                        budget at every corner
@@ -56,6 +62,7 @@ early to delayed edge (gap)     at least 3 ns
 latch rise to ph2d rise         at least 10 ns
 comparator decision, 1 mV       at most 5 ns
 linear settling window, phase   at least 450 ns
+pin change to receiver edge     at least 200 ns either side
 ==============================  =============================
 
 ota1, ota2
@@ -93,7 +100,7 @@ net             function                                      in power-down
 pd              not enable                                    high
 seq_rst_n       power_good and enable                         low
 bias_en         enable and bias_req (bias_en_b: complement)   low (high)
-reset           pd or reset_req                               high
+reset           not power_good or reset_req                   high
 cmfb_init       enable and cmfb_req (cmfb_init_b: complement) low (high)
 ready           enable and ready_req                          low
 ==============  ===========================================  ===============
@@ -101,30 +108,37 @@ ready           enable and ready_req                          low
 clockgen
 --------
 
-``vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop``
+``vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop reset``
 
-Non-overlapping phases from ``clk``: ``ph1`` follows ``clk`` high, ``ph2`` low, each
-after the other's delayed copy has fallen. The delayed copies ``ph1d`` and ``ph2d``
-come from a weak inverter on ``vdd`` into the gate of a 6 x 6 um PMOS whose source,
-drain and well sit on ``vdd``, about 0.55 pF while the delay node is below 0.8 V. The
-gate sees no voltage in power-down, when the delay node is high, so it adds no gate
-leakage there. The MIM capacitor first used there stalled the simulator's time steps.
-``latch`` is NOR of ``clk`` and ``ph1``: it fires the comparator once ``ph1`` has
-fallen in phase 2 and stays high until ``clk`` rises. ``chop`` toggles on every rising
-edge of ``clk``.
+Non-overlapping phases from ``clk``: ``ph1`` follows ``clk`` high, ``ph2`` follows ``clk``
+low, each after the other's delayed copy has fallen. The delayed copies ``ph1d`` and
+``ph2d`` come from a weak inverter on ``vdd`` into the gate of a 6 x 6 um PMOS whose source,
+drain and well sit on ``vdd``, about 0.55 pF while the delay node is below 0.8 V. The gate
+sees no voltage in power-down, when the delay node is high, so it adds no gate leakage
+there. The MIM capacitor first used there stalled the simulator's time steps.
+``latch`` is the NOR of ``clk``, ``ph1`` and ``reset``.
+
+``chop`` comes from a static divide-by-2 made of two latches written by NMOS legs. The
+master takes the complement of ``chop`` while ``ph1`` is high, and the slave copies the
+master while ``latch`` and ``ph1d_b`` are both high. ``reset`` clamps ``chop`` low and the
+master to the opposite state, and with ``latch`` low the slave is not written, so the
+divider wakes and holds in a defined state until reset is released.
 
 comparator
 ----------
 
-``vdd_sw vss inp inn latch clk chop ready pd y y_b bitstream chop_out``
+``vdd_sw vss inp inn latch ph1d ph1d_b ph2d chop ready reset pd y y_b bitstream chop_out``
 
-StrongARM latch, SR NOR latch (``y``, ``y_b``, 1 for ``inp`` above ``inn``) and the
-output stage for ``bitstream`` and ``chop_out``, both held low while ``ready`` is low.
-``bitstream`` is a latch that is transparent in phase 1. The SR latch holds ``y``
-through phase 1, so the pair acts as a register on the rising edge of ``clk``.
-``chop_out`` is the complement of ``chop`` gated by ``ready``. It equals the chop bit of
-the cycle that ``bitstream`` carries because ``chop`` toggles on every rising edge of
-``clk`` while the macro runs.
+StrongARM latch, one equal inverter on each output, an SR NOR latch (``y``, ``y_b``, 1 for
+``inp`` above ``inn``) and the output register. ``y`` is clamped low by ``reset``, so the
+NOR latch wakes defined, and ``y_b`` by ``pd``.
+
+The output register holds two static latches written by NMOS legs while ``ph2d`` is high:
+``bitstream`` from ``y`` and ``y_b``, and ``chop_out`` from the complement of ``chop``,
+since ``chop`` has already toggled by then. The legs that write a 1 also need
+``ready_held``, a static copy of ``ready`` taken while ``ph1d`` is high, so the outputs stay
+low until the first ``ph2d`` edge after ready rises. ``reset`` clamps both outputs and
+``ready_held`` low from power-down to cycle 7.
 
 sequencer
 ---------

@@ -4,354 +4,398 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=enable}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=vdd_sw}
-C {opin.sym} -300 160 0 0 {name=p5 lab=power_good}
-C {opin.sym} -300 200 0 0 {name=p6 lab=seq_rst_n}
-C {opin.sym} -300 240 0 0 {name=p7 lab=pd}
-C {ipin.sym} -300 280 0 0 {name=p8 lab=bias_req}
-C {opin.sym} -300 320 0 0 {name=p9 lab=bias_en}
-C {opin.sym} -300 360 0 0 {name=p10 lab=bias_en_b}
-C {ipin.sym} -300 400 0 0 {name=p11 lab=reset_req}
-C {opin.sym} -300 440 0 0 {name=p12 lab=reset}
-C {ipin.sym} -300 480 0 0 {name=p13 lab=cmfb_req}
-C {opin.sym} -300 520 0 0 {name=p14 lab=cmfb_init}
-C {opin.sym} -300 560 0 0 {name=p15 lab=cmfb_init_b}
-C {ipin.sym} -300 600 0 0 {name=p16 lab=ready_req}
-C {opin.sym} -300 640 0 0 {name=p17 lab=ready}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MH1 l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 20 -30 100 -30 {lab=vdd}
-C {lab_pin.sym} 100 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
-N 20 30 100 30 {lab=head_mid}
-C {lab_pin.sym} 100 30 0 1 {name=l2 sig_type=std_logic lab=head_mid}
-N -20 0 -60 0 {lab=pd}
-C {lab_pin.sym} -60 0 0 0 {name=l3 sig_type=std_logic lab=pd}
-N 20 0 100 0 {lab=vdd}
-C {lab_pin.sym} 100 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {} 230 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MH2 l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 740 -30 820 -30 {lab=head_mid}
-C {lab_pin.sym} 820 -30 0 1 {name=l5 sig_type=std_logic lab=head_mid}
-N 740 30 820 30 {lab=vdd_sw}
-C {lab_pin.sym} 820 30 0 1 {name=l6 sig_type=std_logic lab=vdd_sw}
-N 700 0 660 0 {lab=pd}
-C {lab_pin.sym} 660 0 0 0 {name=l7 sig_type=std_logic lab=pd}
-N 740 0 820 0 {lab=vdd}
-C {lab_pin.sym} 820 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {} 950 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MPULL l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1460 -30 1540 -30 {lab=vdd_sw}
-C {lab_pin.sym} 1540 -30 0 1 {name=l9 sig_type=std_logic lab=vdd_sw}
-N 1460 30 1540 30 {lab=vss}
-C {lab_pin.sym} 1540 30 0 1 {name=l10 sig_type=std_logic lab=vss}
-N 1420 0 1380 0 {lab=pd}
-C {lab_pin.sym} 1380 0 0 0 {name=l11 sig_type=std_logic lab=pd}
-N 1460 0 1540 0 {lab=vss}
-C {lab_pin.sym} 1540 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {} 1670 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2160 0 0 0 {name=CDEC1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-N 2160 -30 2240 -30 {lab=vdd_sw}
-C {lab_pin.sym} 2240 -30 0 1 {name=l13 sig_type=std_logic lab=vdd_sw}
-N 2160 30 2240 30 {lab=vss}
-C {lab_pin.sym} 2240 30 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {} 2390 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CDEC2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-N 0 170 80 170 {lab=vdd_sw}
-C {lab_pin.sym} 80 170 0 1 {name=l15 sig_type=std_logic lab=vdd_sw}
-N 0 230 80 230 {lab=vss}
-C {lab_pin.sym} 80 230 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {} 230 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 200 0 0 {name=CDEC3 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-N 720 170 800 170 {lab=vdd_sw}
-C {lab_pin.sym} 800 170 0 1 {name=l17 sig_type=std_logic lab=vdd_sw}
-N 720 230 800 230 {lab=vss}
-C {lab_pin.sym} 800 230 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {} 950 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 200 0 0 {name=CDEC4 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-N 1440 170 1520 170 {lab=vdd_sw}
-C {lab_pin.sym} 1520 170 0 1 {name=l19 sig_type=std_logic lab=vdd_sw}
-N 1440 230 1520 230 {lab=vss}
-C {lab_pin.sym} 1520 230 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {} 1670 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 200 0 0 {name=MPPD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2180 170 2260 170 {lab=vdd}
-C {lab_pin.sym} 2260 170 0 1 {name=l21 sig_type=std_logic lab=vdd}
-N 2180 230 2260 230 {lab=pd}
-C {lab_pin.sym} 2260 230 0 1 {name=l22 sig_type=std_logic lab=pd}
-N 2140 200 2100 200 {lab=enable}
-C {lab_pin.sym} 2100 200 0 0 {name=l23 sig_type=std_logic lab=enable}
-N 2180 200 2260 200 {lab=vdd}
-C {lab_pin.sym} 2260 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {} 2390 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 370 100 370 {lab=pd}
-C {lab_pin.sym} 100 370 0 1 {name=l25 sig_type=std_logic lab=pd}
-N 20 430 100 430 {lab=vss}
-C {lab_pin.sym} 100 430 0 1 {name=l26 sig_type=std_logic lab=vss}
-N -20 400 -60 400 {lab=enable}
-C {lab_pin.sym} -60 400 0 0 {name=l27 sig_type=std_logic lab=enable}
-N 20 400 100 400 {lab=vss}
-C {lab_pin.sym} 100 400 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {} 230 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=MPPGB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 740 370 820 370 {lab=vdd}
-C {lab_pin.sym} 820 370 0 1 {name=l29 sig_type=std_logic lab=vdd}
-N 740 430 820 430 {lab=power_good_b}
-C {lab_pin.sym} 820 430 0 1 {name=l30 sig_type=std_logic lab=power_good_b}
-N 700 400 660 400 {lab=vdd_sw}
-C {lab_pin.sym} 660 400 0 0 {name=l31 sig_type=std_logic lab=vdd_sw}
-N 740 400 820 400 {lab=vdd}
-C {lab_pin.sym} 820 400 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {} 950 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=MNPGB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1460 370 1540 370 {lab=power_good_b}
-C {lab_pin.sym} 1540 370 0 1 {name=l33 sig_type=std_logic lab=power_good_b}
-N 1460 430 1540 430 {lab=vss}
-C {lab_pin.sym} 1540 430 0 1 {name=l34 sig_type=std_logic lab=vss}
-N 1420 400 1380 400 {lab=vdd_sw}
-C {lab_pin.sym} 1380 400 0 0 {name=l35 sig_type=std_logic lab=vdd_sw}
-N 1460 400 1540 400 {lab=vss}
-C {lab_pin.sym} 1540 400 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {} 1670 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 400 0 0 {name=MPPG l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2180 370 2260 370 {lab=vdd}
-C {lab_pin.sym} 2260 370 0 1 {name=l37 sig_type=std_logic lab=vdd}
-N 2180 430 2260 430 {lab=power_good}
-C {lab_pin.sym} 2260 430 0 1 {name=l38 sig_type=std_logic lab=power_good}
-N 2140 400 2100 400 {lab=power_good_b}
-C {lab_pin.sym} 2100 400 0 0 {name=l39 sig_type=std_logic lab=power_good_b}
-N 2180 400 2260 400 {lab=vdd}
-C {lab_pin.sym} 2260 400 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {} 2390 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNPG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 570 100 570 {lab=power_good}
-C {lab_pin.sym} 100 570 0 1 {name=l41 sig_type=std_logic lab=power_good}
-N 20 630 100 630 {lab=vss}
-C {lab_pin.sym} 100 630 0 1 {name=l42 sig_type=std_logic lab=vss}
-N -20 600 -60 600 {lab=power_good_b}
-C {lab_pin.sym} -60 600 0 0 {name=l43 sig_type=std_logic lab=power_good_b}
-N 20 600 100 600 {lab=vss}
-C {lab_pin.sym} 100 600 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {} 230 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=MNSEQ_RST_N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 740 570 820 570 {lab=seq_rst_n}
-C {lab_pin.sym} 820 570 0 1 {name=l45 sig_type=std_logic lab=seq_rst_n}
-N 740 630 820 630 {lab=power_good}
-C {lab_pin.sym} 820 630 0 1 {name=l46 sig_type=std_logic lab=power_good}
-N 700 600 660 600 {lab=enable}
-C {lab_pin.sym} 660 600 0 0 {name=l47 sig_type=std_logic lab=enable}
-N 740 600 820 600 {lab=vss}
-C {lab_pin.sym} 820 600 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {} 950 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 600 0 0 {name=MPSEQ_RST_N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1460 570 1540 570 {lab=power_good}
-C {lab_pin.sym} 1540 570 0 1 {name=l49 sig_type=std_logic lab=power_good}
-N 1460 630 1540 630 {lab=seq_rst_n}
-C {lab_pin.sym} 1540 630 0 1 {name=l50 sig_type=std_logic lab=seq_rst_n}
-N 1420 600 1380 600 {lab=pd}
-C {lab_pin.sym} 1380 600 0 0 {name=l51 sig_type=std_logic lab=pd}
-N 1460 600 1540 600 {lab=vdd}
-C {lab_pin.sym} 1540 600 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {} 1670 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 600 0 0 {name=MCLSEQ_RST_N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2180 570 2260 570 {lab=seq_rst_n}
-C {lab_pin.sym} 2260 570 0 1 {name=l53 sig_type=std_logic lab=seq_rst_n}
-N 2180 630 2260 630 {lab=vss}
-C {lab_pin.sym} 2260 630 0 1 {name=l54 sig_type=std_logic lab=vss}
-N 2140 600 2100 600 {lab=pd}
-C {lab_pin.sym} 2100 600 0 0 {name=l55 sig_type=std_logic lab=pd}
-N 2180 600 2260 600 {lab=vss}
-C {lab_pin.sym} 2260 600 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {} 2390 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNBIAS_EN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 770 100 770 {lab=bias_en}
-C {lab_pin.sym} 100 770 0 1 {name=l57 sig_type=std_logic lab=bias_en}
-N 20 830 100 830 {lab=bias_req}
-C {lab_pin.sym} 100 830 0 1 {name=l58 sig_type=std_logic lab=bias_req}
-N -20 800 -60 800 {lab=enable}
-C {lab_pin.sym} -60 800 0 0 {name=l59 sig_type=std_logic lab=enable}
-N 20 800 100 800 {lab=vss}
-C {lab_pin.sym} 100 800 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {} 230 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 800 0 0 {name=MPBIAS_EN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 740 770 820 770 {lab=bias_req}
-C {lab_pin.sym} 820 770 0 1 {name=l61 sig_type=std_logic lab=bias_req}
-N 740 830 820 830 {lab=bias_en}
-C {lab_pin.sym} 820 830 0 1 {name=l62 sig_type=std_logic lab=bias_en}
-N 700 800 660 800 {lab=pd}
-C {lab_pin.sym} 660 800 0 0 {name=l63 sig_type=std_logic lab=pd}
-N 740 800 820 800 {lab=vdd}
-C {lab_pin.sym} 820 800 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {} 950 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 800 0 0 {name=MCLBIAS_EN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1460 770 1540 770 {lab=bias_en}
-C {lab_pin.sym} 1540 770 0 1 {name=l65 sig_type=std_logic lab=bias_en}
-N 1460 830 1540 830 {lab=vss}
-C {lab_pin.sym} 1540 830 0 1 {name=l66 sig_type=std_logic lab=vss}
-N 1420 800 1380 800 {lab=pd}
-C {lab_pin.sym} 1380 800 0 0 {name=l67 sig_type=std_logic lab=pd}
-N 1460 800 1540 800 {lab=vss}
-C {lab_pin.sym} 1540 800 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {} 1670 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 800 0 0 {name=MPBIASB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2180 770 2260 770 {lab=vdd}
-C {lab_pin.sym} 2260 770 0 1 {name=l69 sig_type=std_logic lab=vdd}
-N 2180 830 2260 830 {lab=bias_en_b}
-C {lab_pin.sym} 2260 830 0 1 {name=l70 sig_type=std_logic lab=bias_en_b}
-N 2140 800 2100 800 {lab=bias_en}
-C {lab_pin.sym} 2100 800 0 0 {name=l71 sig_type=std_logic lab=bias_en}
-N 2180 800 2260 800 {lab=vdd}
-C {lab_pin.sym} 2260 800 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {} 2390 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNBIASB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 970 100 970 {lab=bias_en_b}
-C {lab_pin.sym} 100 970 0 1 {name=l73 sig_type=std_logic lab=bias_en_b}
-N 20 1030 100 1030 {lab=vss}
-C {lab_pin.sym} 100 1030 0 1 {name=l74 sig_type=std_logic lab=vss}
-N -20 1000 -60 1000 {lab=bias_en}
-C {lab_pin.sym} -60 1000 0 0 {name=l75 sig_type=std_logic lab=bias_en}
-N 20 1000 100 1000 {lab=vss}
-C {lab_pin.sym} 100 1000 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {} 230 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1000 0 0 {name=MNCMFB_INIT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 740 970 820 970 {lab=cmfb_init}
-C {lab_pin.sym} 820 970 0 1 {name=l77 sig_type=std_logic lab=cmfb_init}
-N 740 1030 820 1030 {lab=cmfb_req}
-C {lab_pin.sym} 820 1030 0 1 {name=l78 sig_type=std_logic lab=cmfb_req}
-N 700 1000 660 1000 {lab=enable}
-C {lab_pin.sym} 660 1000 0 0 {name=l79 sig_type=std_logic lab=enable}
-N 740 1000 820 1000 {lab=vss}
-C {lab_pin.sym} 820 1000 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {} 950 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1000 0 0 {name=MPCMFB_INIT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1460 970 1540 970 {lab=cmfb_req}
-C {lab_pin.sym} 1540 970 0 1 {name=l81 sig_type=std_logic lab=cmfb_req}
-N 1460 1030 1540 1030 {lab=cmfb_init}
-C {lab_pin.sym} 1540 1030 0 1 {name=l82 sig_type=std_logic lab=cmfb_init}
-N 1420 1000 1380 1000 {lab=pd}
-C {lab_pin.sym} 1380 1000 0 0 {name=l83 sig_type=std_logic lab=pd}
-N 1460 1000 1540 1000 {lab=vdd}
-C {lab_pin.sym} 1540 1000 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {} 1670 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1000 0 0 {name=MCLCMFB_INIT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2180 970 2260 970 {lab=cmfb_init}
-C {lab_pin.sym} 2260 970 0 1 {name=l85 sig_type=std_logic lab=cmfb_init}
-N 2180 1030 2260 1030 {lab=vss}
-C {lab_pin.sym} 2260 1030 0 1 {name=l86 sig_type=std_logic lab=vss}
-N 2140 1000 2100 1000 {lab=pd}
-C {lab_pin.sym} 2100 1000 0 0 {name=l87 sig_type=std_logic lab=pd}
-N 2180 1000 2260 1000 {lab=vss}
-C {lab_pin.sym} 2260 1000 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {} 2390 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPCMFBB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 20 1170 100 1170 {lab=vdd}
-C {lab_pin.sym} 100 1170 0 1 {name=l89 sig_type=std_logic lab=vdd}
-N 20 1230 100 1230 {lab=cmfb_init_b}
-C {lab_pin.sym} 100 1230 0 1 {name=l90 sig_type=std_logic lab=cmfb_init_b}
-N -20 1200 -60 1200 {lab=cmfb_init}
-C {lab_pin.sym} -60 1200 0 0 {name=l91 sig_type=std_logic lab=cmfb_init}
-N 20 1200 100 1200 {lab=vdd}
-C {lab_pin.sym} 100 1200 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {} 230 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MNCMFBB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 740 1170 820 1170 {lab=cmfb_init_b}
-C {lab_pin.sym} 820 1170 0 1 {name=l93 sig_type=std_logic lab=cmfb_init_b}
-N 740 1230 820 1230 {lab=vss}
-C {lab_pin.sym} 820 1230 0 1 {name=l94 sig_type=std_logic lab=vss}
-N 700 1200 660 1200 {lab=cmfb_init}
-C {lab_pin.sym} 660 1200 0 0 {name=l95 sig_type=std_logic lab=cmfb_init}
-N 740 1200 820 1200 {lab=vss}
-C {lab_pin.sym} 820 1200 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {} 950 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1200 0 0 {name=MNREADY l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1460 1170 1540 1170 {lab=ready}
-C {lab_pin.sym} 1540 1170 0 1 {name=l97 sig_type=std_logic lab=ready}
-N 1460 1230 1540 1230 {lab=ready_req}
-C {lab_pin.sym} 1540 1230 0 1 {name=l98 sig_type=std_logic lab=ready_req}
-N 1420 1200 1380 1200 {lab=enable}
-C {lab_pin.sym} 1380 1200 0 0 {name=l99 sig_type=std_logic lab=enable}
-N 1460 1200 1540 1200 {lab=vss}
-C {lab_pin.sym} 1540 1200 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {} 1670 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1200 0 0 {name=MPREADY l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2180 1170 2260 1170 {lab=ready_req}
-C {lab_pin.sym} 2260 1170 0 1 {name=l101 sig_type=std_logic lab=ready_req}
-N 2180 1230 2260 1230 {lab=ready}
-C {lab_pin.sym} 2260 1230 0 1 {name=l102 sig_type=std_logic lab=ready}
-N 2140 1200 2100 1200 {lab=pd}
-C {lab_pin.sym} 2100 1200 0 0 {name=l103 sig_type=std_logic lab=pd}
-N 2180 1200 2260 1200 {lab=vdd}
-C {lab_pin.sym} 2260 1200 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {} 2390 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MCLREADY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 1370 100 1370 {lab=ready}
-C {lab_pin.sym} 100 1370 0 1 {name=l105 sig_type=std_logic lab=ready}
-N 20 1430 100 1430 {lab=vss}
-C {lab_pin.sym} 100 1430 0 1 {name=l106 sig_type=std_logic lab=vss}
-N -20 1400 -60 1400 {lab=pd}
-C {lab_pin.sym} -60 1400 0 0 {name=l107 sig_type=std_logic lab=pd}
-N 20 1400 100 1400 {lab=vss}
-C {lab_pin.sym} 100 1400 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {} 230 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1400 0 0 {name=MPRSTA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 740 1370 820 1370 {lab=vdd}
-C {lab_pin.sym} 820 1370 0 1 {name=l109 sig_type=std_logic lab=vdd}
-N 740 1430 820 1430 {lab=reset_s}
-C {lab_pin.sym} 820 1430 0 1 {name=l110 sig_type=std_logic lab=reset_s}
-N 700 1400 660 1400 {lab=power_good_b}
-C {lab_pin.sym} 660 1400 0 0 {name=l111 sig_type=std_logic lab=power_good_b}
-N 740 1400 820 1400 {lab=vdd}
-C {lab_pin.sym} 820 1400 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {} 950 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1400 0 0 {name=MPRSTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1460 1370 1540 1370 {lab=reset_s}
-C {lab_pin.sym} 1540 1370 0 1 {name=l113 sig_type=std_logic lab=reset_s}
-N 1460 1430 1540 1430 {lab=reset_b}
-C {lab_pin.sym} 1540 1430 0 1 {name=l114 sig_type=std_logic lab=reset_b}
-N 1420 1400 1380 1400 {lab=reset_req}
-C {lab_pin.sym} 1380 1400 0 0 {name=l115 sig_type=std_logic lab=reset_req}
-N 1460 1400 1540 1400 {lab=vdd}
-C {lab_pin.sym} 1540 1400 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {} 1670 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1400 0 0 {name=MNRSTA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2180 1370 2260 1370 {lab=reset_b}
-C {lab_pin.sym} 2260 1370 0 1 {name=l117 sig_type=std_logic lab=reset_b}
-N 2180 1430 2260 1430 {lab=vss}
-C {lab_pin.sym} 2260 1430 0 1 {name=l118 sig_type=std_logic lab=vss}
-N 2140 1400 2100 1400 {lab=power_good_b}
-C {lab_pin.sym} 2100 1400 0 0 {name=l119 sig_type=std_logic lab=power_good_b}
-N 2180 1400 2260 1400 {lab=vss}
-C {lab_pin.sym} 2260 1400 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {} 2390 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNRSTB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 1570 100 1570 {lab=reset_b}
-C {lab_pin.sym} 100 1570 0 1 {name=l121 sig_type=std_logic lab=reset_b}
-N 20 1630 100 1630 {lab=vss}
-C {lab_pin.sym} 100 1630 0 1 {name=l122 sig_type=std_logic lab=vss}
-N -20 1600 -60 1600 {lab=reset_req}
-C {lab_pin.sym} -60 1600 0 0 {name=l123 sig_type=std_logic lab=reset_req}
-N 20 1600 100 1600 {lab=vss}
-C {lab_pin.sym} 100 1600 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {} 230 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1600 0 0 {name=MPRST l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 740 1570 820 1570 {lab=vdd}
-C {lab_pin.sym} 820 1570 0 1 {name=l125 sig_type=std_logic lab=vdd}
-N 740 1630 820 1630 {lab=reset}
-C {lab_pin.sym} 820 1630 0 1 {name=l126 sig_type=std_logic lab=reset}
-N 700 1600 660 1600 {lab=reset_b}
-C {lab_pin.sym} 660 1600 0 0 {name=l127 sig_type=std_logic lab=reset_b}
-N 740 1600 820 1600 {lab=vdd}
-C {lab_pin.sym} 820 1600 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {} 950 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1600 0 0 {name=MNRST l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1460 1570 1540 1570 {lab=reset}
-C {lab_pin.sym} 1540 1570 0 1 {name=l129 sig_type=std_logic lab=reset}
-N 1460 1630 1540 1630 {lab=vss}
-C {lab_pin.sym} 1540 1630 0 1 {name=l130 sig_type=std_logic lab=vss}
-N 1420 1600 1380 1600 {lab=reset_b}
-C {lab_pin.sym} 1380 1600 0 0 {name=l131 sig_type=std_logic lab=reset_b}
-N 1460 1600 1540 1600 {lab=vss}
-C {lab_pin.sym} 1540 1600 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {} 1670 1590 0 0 0.2 0.2 {}
+C {iopin.sym} -700 -100 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -700 -60 0 0 {name=p2 lab=vss}
+C {ipin.sym} -700 -20 0 0 {name=p3 lab=enable}
+C {iopin.sym} -700 20 0 0 {name=p4 lab=vdd_sw}
+C {opin.sym} -700 60 0 0 {name=p5 lab=power_good}
+C {opin.sym} -700 100 0 0 {name=p6 lab=seq_rst_n}
+C {opin.sym} -700 140 0 0 {name=p7 lab=pd}
+C {ipin.sym} -700 180 0 0 {name=p8 lab=bias_req}
+C {opin.sym} -700 220 0 0 {name=p9 lab=bias_en}
+C {opin.sym} -700 260 0 0 {name=p10 lab=bias_en_b}
+C {ipin.sym} -700 300 0 0 {name=p11 lab=reset_req}
+C {opin.sym} -700 340 0 0 {name=p12 lab=reset}
+C {ipin.sym} -700 380 0 0 {name=p13 lab=cmfb_req}
+C {opin.sym} -700 420 0 0 {name=p14 lab=cmfb_init}
+C {opin.sym} -700 460 0 0 {name=p15 lab=cmfb_init_b}
+C {ipin.sym} -700 500 0 0 {name=p16 lab=ready_req}
+C {opin.sym} -700 540 0 0 {name=p17 lab=ready}
+T {enable input} -160 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MPPD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 90 20 120 {}
+N 20 120 20 150 {}
+N -20 60 -40 60 {}
+N -40 60 -40 120 {}
+N -40 120 -40 180 {}
+N -40 180 -20 180 {}
+N 20 30 20 -100 {}
+N 20 210 20 420 {}
+N 20 60 100 60 {}
+N 100 60 100 -100 {}
+N 20 180 100 180 {}
+N 100 180 100 420 {}
+T {header gates and 100 fF, fast for a 50 ns pulse} 120 40 0 0 0.2 0.2 {}
+T {minimum length leaks least at ff_hot} 120 160 0 0 0.2 0.2 {}
+N -40 120 -100 120 {}
+C {lab_pin.sym} -100 120 0 0 {name=l1 sig_type=std_logic lab=enable}
+N 20 120 560 120 {}
+T {switched rail} 520 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MH1 l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 120 0 0 {name=MH2 l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MPULL l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 -30 620 -100 {}
+N 620 0 700 0 {}
+N 700 0 700 -100 {}
+N 620 30 620 90 {}
+N 620 120 700 120 {}
+C {lab_pin.sym} 700 120 0 1 {name=l2 sig_type=std_logic lab=vdd}
+N 620 150 620 210 {}
+N 620 210 620 270 {}
+N 620 330 620 420 {}
+N 620 300 700 300 {}
+N 700 300 700 420 {}
+N 580 0 560 0 {}
+N 560 0 560 120 {}
+N 560 120 560 300 {}
+N 560 300 580 300 {}
+N 580 120 560 120 {}
+C {lab_pin.sym} 560 0 0 0 {name=l3 sig_type=std_logic lab=pd}
+T {header, about 10 mV drop at 8 uA, 0.3 um for leakage} 720 -20 0 0 0.2 0.2 {}
+T {second header device, the stack leaks 2 nA at ff_hot} 720 100 0 0 0.2 0.2 {}
+T {weak pull-down, the rail rides through a short enable pulse} 720 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=CDEC1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+N 1100 270 1100 210 {}
+N 1100 330 1100 420 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CDEC2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+N 1200 270 1200 210 {}
+N 1200 330 1200 420 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=CDEC3 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+N 1300 270 1300 210 {}
+N 1300 330 1300 420 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=CDEC4 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+N 1400 270 1400 210 {}
+N 1400 330 1400 420 {}
+T {decoupling, 2.4 pF each, about 30 mV} 1060 360 0 0 0.2 0.2 {}
+T {droop per 250 fF driver edge} 1060 380 0 0 0.2 0.2 {}
+T {powerctl_sequence at tt: vdd_sw 1.191 V with 8 uA of load, 18.7 mV droop for 0.3 pC,} 500 -210 0 0 0.2 0.2 {}
+T {up to 90 % of vdd 46 ns after enable; power-down 0.45 nA from vdd, vdd_sw 0.6 uV} 500 -190 0 0 0.2 0.2 {}
+T {power-good detector} 1560 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 60 0 0 {name=MPPGB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 180 0 0 {name=MNPGB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1660 90 1660 120 {}
+N 1660 120 1660 150 {}
+N 1620 60 1600 60 {}
+N 1600 60 1600 120 {}
+N 1600 120 1600 180 {}
+N 1600 180 1620 180 {}
+N 1660 30 1660 -100 {}
+N 1660 210 1660 420 {}
+N 1660 60 1740 60 {}
+N 1740 60 1740 -100 {}
+N 1660 180 1740 180 {}
+N 1740 180 1740 420 {}
+T {strong PMOS, trips near vdd minus one threshold} 1760 40 0 0 0.2 0.2 {}
+T {weak, minimum length for leakage} 1760 160 0 0 0.2 0.2 {}
+N 1600 120 1600 210 {}
+N 620 210 1100 210 {}
+N 1100 210 1200 210 {}
+N 1200 210 1300 210 {}
+N 1300 210 1400 210 {}
+N 1400 210 1500 210 {}
+N 1500 210 1600 210 {}
+N 1500 210 1500 170 {}
+C {lab_pin.sym} 1500 170 0 1 {name=l4 sig_type=std_logic lab=vdd_sw}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 60 0 0 {name=MPPG l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 180 0 0 {name=MNPG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2060 90 2060 120 {}
+N 2060 120 2060 150 {}
+N 2020 60 2000 60 {}
+N 2000 60 2000 120 {}
+N 2000 120 2000 180 {}
+N 2000 180 2020 180 {}
+N 2060 30 2060 -100 {}
+N 2060 210 2060 420 {}
+N 2060 60 2140 60 {}
+N 2140 60 2140 -100 {}
+N 2060 180 2140 180 {}
+N 2140 180 2140 420 {}
+T {weak, low trip point so power_good waits for a full rail} 2160 40 0 0 0.2 0.2 {}
+T {low trip point} 2160 160 0 0 0.2 0.2 {}
+N 1660 120 1760 120 {}
+N 1760 120 2000 120 {}
+N 1760 120 1760 300 {}
+C {lab_pin.sym} 1760 300 0 1 {name=l5 sig_type=std_logic lab=power_good_b}
+N 2060 120 2200 120 {}
+C {lab_pin.sym} 2200 120 0 1 {name=l6 sig_type=std_logic lab=power_good}
+T {powerctl_sequence at tt: power_good rises at vdd_sw 0.73 V, 25 ns after enable} 1560 -210 0 0 0.2 0.2 {}
+T {integrator reset} 2560 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MPRSTA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 120 0 0 {name=MPRSTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=MNRSTA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 300 0 0 {name=MNRSTB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2720 -30 2720 -100 {}
+N 2720 0 2800 0 {}
+N 2800 0 2800 -100 {}
+N 2720 30 2720 90 {}
+N 2720 120 2800 120 {}
+C {lab_pin.sym} 2800 120 0 1 {name=l7 sig_type=std_logic lab=vdd}
+N 2720 150 2720 220 {}
+N 2720 220 2720 270 {}
+N 2960 270 2960 220 {}
+N 2960 220 2720 220 {}
+N 2720 330 2720 420 {}
+N 2720 300 2800 300 {}
+N 2800 300 2800 420 {}
+N 2960 330 2960 420 {}
+N 2960 300 3040 300 {}
+N 3040 300 3040 420 {}
+N 2680 0 2640 0 {}
+C {lab_pin.sym} 2640 0 0 0 {name=l8 sig_type=std_logic lab=power_good_b}
+N 2680 300 2640 300 {}
+C {lab_pin.sym} 2640 300 0 0 {name=l9 sig_type=std_logic lab=power_good_b}
+N 2680 120 2640 120 {}
+C {lab_pin.sym} 2640 120 0 0 {name=l10 sig_type=std_logic lab=reset_req}
+N 2920 300 2900 300 {}
+C {lab_pin.sym} 2900 300 0 0 {name=l11 sig_type=std_logic lab=reset_req}
+T {series PMOS 2x} 2820 -20 0 0 0.2 0.2 {}
+T {series PMOS 2x} 2820 100 0 0 0.2 0.2 {}
+T {reset_b low in power-down} 3060 280 0 0 0.2 0.2 {}
+T {a static gate, so reset_req is never pulled high; power_good_b} 2560 440 0 0 0.2 0.2 {}
+T {keeps reset high while the rail ramps and the sequencer output is still low} 2560 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 60 0 0 {name=MPRST l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 180 0 0 {name=MNRST l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3420 90 3420 120 {}
+N 3420 120 3420 150 {}
+N 3380 60 3360 60 {}
+N 3360 60 3360 120 {}
+N 3360 120 3360 180 {}
+N 3360 180 3380 180 {}
+N 3420 30 3420 -100 {}
+N 3420 210 3420 420 {}
+N 3420 60 3500 60 {}
+N 3500 60 3500 -100 {}
+N 3420 180 3500 180 {}
+N 3500 180 3500 420 {}
+T {200 fF of reset switches} 3520 40 0 0 0.2 0.2 {}
+T {minimum length for leakage} 3520 160 0 0 0.2 0.2 {}
+N 2960 220 3300 220 {}
+N 3300 220 3300 120 {}
+N 3300 120 3360 120 {}
+N 3420 120 3580 120 {}
+C {lab_pin.sym} 3580 120 0 1 {name=l12 sig_type=std_logic lab=reset}
+T {powerctl_sequence at tt: reset stays at vdd through the rail ramp and after a 50 ns enable pulse} 2560 -210 0 0 0.2 0.2 {}
+N 20 -100 100 -100 {}
+N 100 -100 620 -100 {}
+N 620 -100 700 -100 {}
+N 700 -100 1660 -100 {}
+N 1660 -100 1740 -100 {}
+N 1740 -100 2060 -100 {}
+N 2060 -100 2140 -100 {}
+N 2140 -100 2720 -100 {}
+N 2720 -100 2800 -100 {}
+N 2800 -100 3420 -100 {}
+N 3420 -100 3500 -100 {}
+C {lab_pin.sym} 20 -100 0 0 {name=l13 sig_type=std_logic lab=vdd}
+N 20 420 100 420 {}
+N 100 420 620 420 {}
+N 620 420 700 420 {}
+N 700 420 1100 420 {}
+N 1100 420 1200 420 {}
+N 1200 420 1300 420 {}
+N 1300 420 1400 420 {}
+N 1400 420 1660 420 {}
+N 1660 420 1740 420 {}
+N 1740 420 2060 420 {}
+N 2060 420 2140 420 {}
+N 2140 420 2720 420 {}
+N 2720 420 2800 420 {}
+N 2800 420 2960 420 {}
+N 2960 420 3040 420 {}
+N 3040 420 3420 420 {}
+N 3420 420 3500 420 {}
+C {lab_pin.sym} 20 420 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {sequencer gates} -160 580 0 0 0.4 0.4 {}
+T {each passes its request while enable is high and is clamped low in power-down, where both sides} -160 620 0 0 0.2 0.2 {}
+T {of the pair are low, so the open gate sees no voltage} -160 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNSEQ_RST_N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 960 2 0 {name=MPSEQ_RST_N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 930 20 900 {}
+N 20 900 200 900 {}
+N 200 900 200 930 {}
+N 20 990 20 1020 {}
+N 20 1020 200 1020 {}
+N 200 1020 200 990 {}
+N 20 1020 -100 1020 {}
+C {lab_pin.sym} -100 1020 0 0 {name=l15 sig_type=std_logic lab=power_good}
+N 20 960 60 960 {}
+C {lab_pin.sym} 60 960 0 1 {name=l16 sig_type=std_logic lab=vss}
+N 200 960 160 960 {}
+C {lab_pin.sym} 160 960 0 0 {name=l17 sig_type=std_logic lab=vdd}
+N -20 960 -40 960 {}
+C {lab_pin.sym} -40 960 0 0 {name=l18 sig_type=std_logic lab=enable}
+N 240 960 260 960 {}
+C {lab_pin.sym} 260 960 0 1 {name=l19 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1020 0 0 {name=MCLSEQ_RST_N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 200 900 420 900 {}
+N 420 900 420 990 {}
+N 420 1050 420 1160 {}
+N 420 1020 500 1020 {}
+N 500 1020 500 1160 {}
+N 380 1020 360 1020 {}
+C {lab_pin.sym} 360 1020 0 0 {name=l20 sig_type=std_logic lab=pd}
+T {seq_rst_n: power_good and enable, 80 fF} -100 820 0 0 0.2 0.2 {}
+T {the pair passes power_good while enabled} -100 840 0 0 0.2 0.2 {}
+T {low in power-down} 520 1000 0 0 0.2 0.2 {}
+N 420 900 560 900 {}
+C {lab_pin.sym} 560 900 0 1 {name=l21 sig_type=std_logic lab=seq_rst_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 960 0 0 {name=MNBIAS_EN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 960 2 0 {name=MPBIAS_EN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1020 930 1020 900 {}
+N 1020 900 1200 900 {}
+N 1200 900 1200 930 {}
+N 1020 990 1020 1020 {}
+N 1020 1020 1200 1020 {}
+N 1200 1020 1200 990 {}
+N 1020 1020 900 1020 {}
+C {lab_pin.sym} 900 1020 0 0 {name=l22 sig_type=std_logic lab=bias_req}
+N 1020 960 1060 960 {}
+C {lab_pin.sym} 1060 960 0 1 {name=l23 sig_type=std_logic lab=vss}
+N 1200 960 1160 960 {}
+C {lab_pin.sym} 1160 960 0 0 {name=l24 sig_type=std_logic lab=vdd}
+N 980 960 960 960 {}
+C {lab_pin.sym} 960 960 0 0 {name=l25 sig_type=std_logic lab=enable}
+N 1240 960 1260 960 {}
+C {lab_pin.sym} 1260 960 0 1 {name=l26 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1020 0 0 {name=MCLBIAS_EN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1200 900 1420 900 {}
+N 1420 900 1420 990 {}
+N 1420 1050 1420 1160 {}
+N 1420 1020 1500 1020 {}
+N 1500 1020 1500 1160 {}
+N 1380 1020 1360 1020 {}
+C {lab_pin.sym} 1360 1020 0 0 {name=l27 sig_type=std_logic lab=pd}
+T {bias_en: enable and bias_req} 900 820 0 0 0.2 0.2 {}
+T {the pair passes bias_req while enabled} 900 840 0 0 0.2 0.2 {}
+T {low in power-down} 1520 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 840 0 0 {name=MPBIASB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 960 0 0 {name=MNBIASB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1740 870 1740 900 {}
+N 1740 900 1740 930 {}
+N 1700 840 1680 840 {}
+N 1680 840 1680 900 {}
+N 1680 900 1680 960 {}
+N 1680 960 1700 960 {}
+N 1740 810 1740 760 {}
+N 1740 990 1740 1160 {}
+N 1740 840 1820 840 {}
+N 1820 840 1820 760 {}
+N 1740 960 1820 960 {}
+N 1820 960 1820 1160 {}
+T {high in power-down} 1840 820 0 0 0.2 0.2 {}
+T {minimum length for leakage} 1840 940 0 0 0.2 0.2 {}
+N 1420 900 1620 900 {}
+N 1620 900 1680 900 {}
+N 1620 900 1620 860 {}
+C {lab_pin.sym} 1620 860 0 1 {name=l28 sig_type=std_logic lab=bias_en}
+N 1740 900 1840 900 {}
+C {lab_pin.sym} 1840 900 0 1 {name=l29 sig_type=std_logic lab=bias_en_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 960 0 0 {name=MNCMFB_INIT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2620 960 2 0 {name=MPCMFB_INIT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2420 930 2420 900 {}
+N 2420 900 2600 900 {}
+N 2600 900 2600 930 {}
+N 2420 990 2420 1020 {}
+N 2420 1020 2600 1020 {}
+N 2600 1020 2600 990 {}
+N 2420 1020 2300 1020 {}
+C {lab_pin.sym} 2300 1020 0 0 {name=l30 sig_type=std_logic lab=cmfb_req}
+N 2420 960 2460 960 {}
+C {lab_pin.sym} 2460 960 0 1 {name=l31 sig_type=std_logic lab=vss}
+N 2600 960 2560 960 {}
+C {lab_pin.sym} 2560 960 0 0 {name=l32 sig_type=std_logic lab=vdd}
+N 2380 960 2360 960 {}
+C {lab_pin.sym} 2360 960 0 0 {name=l33 sig_type=std_logic lab=enable}
+N 2640 960 2660 960 {}
+C {lab_pin.sym} 2660 960 0 1 {name=l34 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1020 0 0 {name=MCLCMFB_INIT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2600 900 2820 900 {}
+N 2820 900 2820 990 {}
+N 2820 1050 2820 1160 {}
+N 2820 1020 2900 1020 {}
+N 2900 1020 2900 1160 {}
+N 2780 1020 2760 1020 {}
+C {lab_pin.sym} 2760 1020 0 0 {name=l35 sig_type=std_logic lab=pd}
+T {cmfb_init: enable and cmfb_req} 2300 820 0 0 0.2 0.2 {}
+T {the pair passes cmfb_req while enabled} 2300 840 0 0 0.2 0.2 {}
+T {low in power-down} 2920 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 840 0 0 {name=MPCMFBB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 960 0 0 {name=MNCMFBB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3140 870 3140 900 {}
+N 3140 900 3140 930 {}
+N 3100 840 3080 840 {}
+N 3080 840 3080 900 {}
+N 3080 900 3080 960 {}
+N 3080 960 3100 960 {}
+N 3140 810 3140 760 {}
+N 3140 990 3140 1160 {}
+N 3140 840 3220 840 {}
+N 3220 840 3220 760 {}
+N 3140 960 3220 960 {}
+N 3220 960 3220 1160 {}
+T {high in power-down, 50 fF} 3240 820 0 0 0.2 0.2 {}
+T {minimum length for leakage} 3240 940 0 0 0.2 0.2 {}
+N 2820 900 3020 900 {}
+N 3020 900 3080 900 {}
+N 3020 900 3020 860 {}
+C {lab_pin.sym} 3020 860 0 1 {name=l36 sig_type=std_logic lab=cmfb_init}
+N 3140 900 3240 900 {}
+C {lab_pin.sym} 3240 900 0 1 {name=l37 sig_type=std_logic lab=cmfb_init_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 960 0 0 {name=MNREADY l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4020 960 2 0 {name=MPREADY l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3820 930 3820 900 {}
+N 3820 900 4000 900 {}
+N 4000 900 4000 930 {}
+N 3820 990 3820 1020 {}
+N 3820 1020 4000 1020 {}
+N 4000 1020 4000 990 {}
+N 3820 1020 3700 1020 {}
+C {lab_pin.sym} 3700 1020 0 0 {name=l38 sig_type=std_logic lab=ready_req}
+N 3820 960 3860 960 {}
+C {lab_pin.sym} 3860 960 0 1 {name=l39 sig_type=std_logic lab=vss}
+N 4000 960 3960 960 {}
+C {lab_pin.sym} 3960 960 0 0 {name=l40 sig_type=std_logic lab=vdd}
+N 3780 960 3760 960 {}
+C {lab_pin.sym} 3760 960 0 0 {name=l41 sig_type=std_logic lab=enable}
+N 4040 960 4060 960 {}
+C {lab_pin.sym} 4060 960 0 1 {name=l42 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1020 0 0 {name=MCLREADY l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4000 900 4220 900 {}
+N 4220 900 4220 990 {}
+N 4220 1050 4220 1160 {}
+N 4220 1020 4300 1020 {}
+N 4300 1020 4300 1160 {}
+N 4180 1020 4160 1020 {}
+C {lab_pin.sym} 4160 1020 0 0 {name=l43 sig_type=std_logic lab=pd}
+T {ready: enable and ready_req} 3700 820 0 0 0.2 0.2 {}
+T {the pair passes ready_req while enabled} 3700 840 0 0 0.2 0.2 {}
+T {low in power-down} 4320 1000 0 0 0.2 0.2 {}
+N 4220 900 4360 900 {}
+C {lab_pin.sym} 4360 900 0 1 {name=l44 sig_type=std_logic lab=ready}
+N 1740 760 1820 760 {}
+N 1820 760 3140 760 {}
+N 3140 760 3220 760 {}
+C {lab_pin.sym} 1740 760 0 0 {name=l45 sig_type=std_logic lab=vdd}
+N 420 1160 500 1160 {}
+N 500 1160 1420 1160 {}
+N 1420 1160 1500 1160 {}
+N 1500 1160 1740 1160 {}
+N 1740 1160 1820 1160 {}
+N 1820 1160 2820 1160 {}
+N 2820 1160 2900 1160 {}
+N 2900 1160 3140 1160 {}
+N 3140 1160 3220 1160 {}
+N 3220 1160 4220 1160 {}
+N 4220 1160 4300 1160 {}
+C {lab_pin.sym} 420 1160 0 0 {name=l46 sig_type=std_logic lab=vss}
