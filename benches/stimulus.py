@@ -19,7 +19,7 @@ LEVEL_SOURCE_OHMS = "1k"
 
 FINE_STEP, FINE_SPAN = 0.1e-9, 3e-9
 COARSE_STEP = 0.5e-9
-CLOCK_WINDOW = 25e-9
+CLOCK_WINDOW = 40e-9
 EVENT_WINDOW = 100e-9
 
 # net: (level before the first edge, [(edge time, level after it), ...])
@@ -29,6 +29,11 @@ BENCHES = {
     "startup": {
         "enable_a": (0, [(0.3e-6, 1), (24e-6, 0), (24.051e-6, 1)]),
         "enable_b": (0, [(0.8e-6, 1)]),
+    },
+    "outputs": {
+        "enable": (0, [(0.3e-6, 1)]),
+        "reset_in": (0, [(7.2505e-6, 1)]),
+        "ready_in": (1, [(15.2505e-6, 0)]),
     },
     "stage": {
         "pd": (1, [(0.4e-6, 0)]),
