@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=1u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=1u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ts}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {tail 28 uA, 28 unit fingers of the vbp mirror} 130 -40 0 0 0.2 0.2 {}
+T {tail 20 uA, 20 unit fingers of the vbp mirror} 130 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTS l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l5 lab=ts}
 C {lab_pin.sym} 1080 0 0 0 {name=l6 lab=bias_en_b}
@@ -21,73 +21,73 @@ C {lab_pin.sym} 2220 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 2180 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 2220 30 0 1 {name=l11 lab=xn}
 C {lab_pin.sym} 2220 0 0 1 {name=l12 lab=tail}
-T {input pair 14 uA each, weak inversion, l 0.5u keeps the summing-node load low} 2330 -40 0 0 0.2 0.2 {}
+T {input pair 10 uA each, weak inversion, l 0.5u keeps the summing-node load low} 2330 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=M2 l=0.5u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -20 240 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 20 270 0 1 {name=l15 lab=xp}
 C {lab_pin.sym} 20 240 0 1 {name=l16 lab=tail}
-T {input pair 14 uA each, weak inversion, l 0.5u keeps the summing-node load low} 130 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=MSP l=8u w=88u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair 10 uA each, weak inversion, l 0.5u keeps the summing-node load low} 130 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=MSP l=8u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 210 0 1 {name=l17 lab=xp}
 C {lab_pin.sym} 1080 240 0 0 {name=l18 lab=vbcm}
 C {lab_pin.sym} 1120 270 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1120 240 0 1 {name=l20 lab=vss}
-T {fixed sink, 11 fingers 8u/8u of the 17 at 1 uA each} 1230 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 240 0 0 {name=MSN l=8u w=88u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed sink, 12 fingers 8u/8u of the 18 at 1 uA each} 1230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 240 0 0 {name=MSN l=8u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 210 0 1 {name=l21 lab=xn}
 C {lab_pin.sym} 2180 240 0 0 {name=l22 lab=vbcm}
 C {lab_pin.sym} 2220 270 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2220 240 0 1 {name=l24 lab=vss}
-T {fixed sink, 11 fingers 8u/8u of the 17 at 1 uA each} 2330 200 0 0 0.2 0.2 {}
+T {fixed sink, 12 fingers 8u/8u of the 18 at 1 uA each} 2330 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MFP l=8u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l25 lab=xp}
 C {lab_pin.sym} -20 480 0 0 {name=l26 lab=cmfb}
 C {lab_pin.sym} 20 510 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 480 0 1 {name=l28 lab=vss}
-T {cmfb sink, 6 of the 17 fingers, same 8u/8u finger as the vbcm replica} 130 440 0 0 0.2 0.2 {}
+T {cmfb sink, 6 of the 18 fingers, same 8u/8u finger as the vbcm replica} 130 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 480 0 0 {name=MFN l=8u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 450 0 1 {name=l29 lab=xn}
 C {lab_pin.sym} 1080 480 0 0 {name=l30 lab=cmfb}
 C {lab_pin.sym} 1120 510 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1120 480 0 1 {name=l32 lab=vss}
-T {cmfb sink, 6 of the 17 fingers, same 8u/8u finger as the vbcm replica} 1230 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MNCP l=8u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cmfb sink, 6 of the 18 fingers, same 8u/8u finger as the vbcm replica} 1230 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MNCP l=8u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 450 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 2180 480 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 2220 510 0 1 {name=l35 lab=xp}
 C {lab_pin.sym} 2220 480 0 1 {name=l36 lab=vss}
-T {nmos cascode 3 uA, fingers 8u/8u, density set by vbnc} 2330 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNCN l=8u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nmos cascode 8 uA, fingers 8u/8u, density set by vbnc} 2330 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNCN l=8u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} -20 720 0 0 {name=l38 lab=vbnc}
 C {lab_pin.sym} 20 750 0 1 {name=l39 lab=xn}
 C {lab_pin.sym} 20 720 0 1 {name=l40 lab=vss}
-T {nmos cascode 3 uA, fingers 8u/8u, density set by vbnc} 130 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MPCP l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {nmos cascode 8 uA, fingers 8u/8u, density set by vbnc} 130 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MPCP l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 690 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 1080 720 0 0 {name=l42 lab=vbpc}
 C {lab_pin.sym} 1120 750 0 1 {name=l43 lab=pp}
 C {lab_pin.sym} 1120 720 0 1 {name=l44 lab=vdd}
-T {pmos cascode 3 uA, fingers 4u/1u, density set by vbpc} 1230 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 720 0 0 {name=MPCN l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos cascode 8 uA, fingers 4u/1u, density set by vbpc} 1230 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 720 0 0 {name=MPCN l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 690 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 2180 720 0 0 {name=l46 lab=vbpc}
 C {lab_pin.sym} 2220 750 0 1 {name=l47 lab=pn}
 C {lab_pin.sym} 2220 720 0 1 {name=l48 lab=vdd}
-T {pmos cascode 3 uA, fingers 4u/1u, density set by vbpc} 2330 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MLP l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos cascode 8 uA, fingers 4u/1u, density set by vbpc} 2330 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MLP l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l49 lab=pp}
 C {lab_pin.sym} -20 960 0 0 {name=l50 lab=vbp}
 C {lab_pin.sym} 20 990 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 960 0 1 {name=l52 lab=vdd}
-T {branch source 3 uA, 3 fingers of the vbp mirror} 130 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=MLN l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {branch source 8 uA, 8 fingers of the vbp mirror, at least 0.8 of half the tail so the output slews on both sides} 130 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=MLN l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 930 0 1 {name=l53 lab=pn}
 C {lab_pin.sym} 1080 960 0 0 {name=l54 lab=vbp}
 C {lab_pin.sym} 1120 990 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1120 960 0 1 {name=l56 lab=vdd}
-T {branch source 3 uA, 3 fingers of the vbp mirror} 1230 920 0 0 0.2 0.2 {}
+T {branch source 8 uA, 8 fingers of the vbp mirror, at least 0.8 of half the tail so the output slews on both sides} 1230 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 960 0 0 {name=MCL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 930 0 1 {name=l57 lab=cmfb}
 C {lab_pin.sym} 2180 960 0 0 {name=l58 lab=bias_en_b}
@@ -95,43 +95,13 @@ C {lab_pin.sym} 2220 990 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 2220 960 0 1 {name=l60 lab=vss}
 T {holds the cmfb node at vss in power-down, small gate for low leakage} 2330 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CSP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l61 lab=sp}
+C {lab_pin.sym} 0 1170 0 1 {name=l61 lab=outp}
 C {lab_pin.sym} 0 1230 0 1 {name=l62 lab=cmfb}
 T {sense cap, 200 fF} 130 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 1200 0 0 {name=CSN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 1170 0 1 {name=l63 lab=sn}
+C {lab_pin.sym} 1100 1170 0 1 {name=l63 lab=outn}
 C {lab_pin.sym} 1100 1230 0 1 {name=l64 lab=cmfb}
 T {sense cap, 200 fF} 1230 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1200 0 0 {name=MSPN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1170 0 1 {name=l65 lab=sp}
-C {lab_pin.sym} 2180 1200 0 0 {name=l66 lab=cmfb_init_b}
-C {lab_pin.sym} 2220 1230 0 1 {name=l67 lab=outp}
-C {lab_pin.sym} 2220 1200 0 1 {name=l68 lab=vss}
-T {joins the sense cap to the output except while cmfb_init} 2330 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MSPP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 1 {name=l69 lab=sp}
-C {lab_pin.sym} -20 1440 0 0 {name=l70 lab=cmfb_init}
-C {lab_pin.sym} 20 1470 0 1 {name=l71 lab=outp}
-C {lab_pin.sym} 20 1440 0 1 {name=l72 lab=vdd}
-T {pmos half, the output swings across mid-rail} 130 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1440 0 0 {name=MSNN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1410 0 1 {name=l73 lab=sn}
-C {lab_pin.sym} 1080 1440 0 0 {name=l74 lab=cmfb_init_b}
-C {lab_pin.sym} 1120 1470 0 1 {name=l75 lab=outn}
-C {lab_pin.sym} 1120 1440 0 1 {name=l76 lab=vss}
-T {joins the sense cap to the output except while cmfb_init} 1230 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1440 0 0 {name=MSNP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1410 0 1 {name=l77 lab=sn}
-C {lab_pin.sym} 2180 1440 0 0 {name=l78 lab=cmfb_init}
-C {lab_pin.sym} 2220 1470 0 1 {name=l79 lab=outn}
-C {lab_pin.sym} 2220 1440 0 1 {name=l80 lab=vdd}
-T {pmos half, the output swings across mid-rail} 2330 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MSI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 1 {name=l81 lab=cmfb}
-C {lab_pin.sym} -20 1680 0 0 {name=l82 lab=cmfb_init}
-C {lab_pin.sym} 20 1710 0 1 {name=l83 lab=vbcm}
-C {lab_pin.sym} 20 1680 0 1 {name=l84 lab=vss}
-T {holds the cmfb node at vbcm while cmfb_init} 130 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 1680 0 0 {name=CRP1 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1650 0 1 {name=l85 lab=rp}
 C {lab_pin.sym} 1100 1710 0 1 {name=l86 lab=rb}
@@ -151,37 +121,37 @@ T {refresh unit 200 fF, the only one charged to refp, so the four average 0.5 V}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1920 0 0 {name=MRPN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1890 0 1 {name=l93 lab=rp}
 C {lab_pin.sym} 2180 1920 0 0 {name=l94 lab=ph1d}
-C {lab_pin.sym} 2220 1950 0 1 {name=l95 lab=sp}
+C {lab_pin.sym} 2220 1950 0 1 {name=l95 lab=outp}
 C {lab_pin.sym} 2220 1920 0 1 {name=l96 lab=vss}
 T {refresh caps onto the sense node in phase 1} 2330 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MRPP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 1 {name=l97 lab=rp}
 C {lab_pin.sym} -20 2160 0 0 {name=l98 lab=ph1d_b}
-C {lab_pin.sym} 20 2190 0 1 {name=l99 lab=sp}
+C {lab_pin.sym} 20 2190 0 1 {name=l99 lab=outp}
 C {lab_pin.sym} 20 2160 0 1 {name=l100 lab=vdd}
 T {pmos half for the upper swing} 130 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2160 0 0 {name=MRNN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 2130 0 1 {name=l101 lab=rn}
 C {lab_pin.sym} 1080 2160 0 0 {name=l102 lab=ph1d}
-C {lab_pin.sym} 1120 2190 0 1 {name=l103 lab=sn}
+C {lab_pin.sym} 1120 2190 0 1 {name=l103 lab=outn}
 C {lab_pin.sym} 1120 2160 0 1 {name=l104 lab=vss}
 T {refresh caps onto the sense node in phase 1} 1230 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2160 0 0 {name=MRNP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 2130 0 1 {name=l105 lab=rn}
 C {lab_pin.sym} 2180 2160 0 0 {name=l106 lab=ph1d_b}
-C {lab_pin.sym} 2220 2190 0 1 {name=l107 lab=sn}
+C {lab_pin.sym} 2220 2190 0 1 {name=l107 lab=outn}
 C {lab_pin.sym} 2220 2160 0 1 {name=l108 lab=vdd}
 T {pmos half for the upper swing} 2330 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MRQN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l109 lab=rq}
 C {lab_pin.sym} -20 2400 0 0 {name=l110 lab=ph1d}
-C {lab_pin.sym} 20 2430 0 1 {name=l111 lab=sn}
+C {lab_pin.sym} 20 2430 0 1 {name=l111 lab=outn}
 C {lab_pin.sym} 20 2400 0 1 {name=l112 lab=vss}
 T {refresh caps onto the sense node in phase 1} 130 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2400 0 0 {name=MRQP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 2370 0 1 {name=l113 lab=rq}
 C {lab_pin.sym} 1080 2400 0 0 {name=l114 lab=ph1d_b}
-C {lab_pin.sym} 1120 2430 0 1 {name=l115 lab=sn}
+C {lab_pin.sym} 1120 2430 0 1 {name=l115 lab=outn}
 C {lab_pin.sym} 1120 2400 0 1 {name=l116 lab=vdd}
 T {pmos half for the upper swing} 1230 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2400 0 0 {name=MRPR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

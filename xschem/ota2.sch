@@ -95,43 +95,13 @@ C {lab_pin.sym} 2220 990 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 2220 960 0 1 {name=l60 lab=vss}
 T {holds the cmfb node at vss in power-down, small gate for low leakage} 2330 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CSP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l61 lab=sp}
+C {lab_pin.sym} 0 1170 0 1 {name=l61 lab=outp}
 C {lab_pin.sym} 0 1230 0 1 {name=l62 lab=cmfb}
 T {sense cap, 100 fF} 130 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 1200 0 0 {name=CSN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 1170 0 1 {name=l63 lab=sn}
+C {lab_pin.sym} 1100 1170 0 1 {name=l63 lab=outn}
 C {lab_pin.sym} 1100 1230 0 1 {name=l64 lab=cmfb}
 T {sense cap, 100 fF} 1230 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1200 0 0 {name=MSPN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1170 0 1 {name=l65 lab=sp}
-C {lab_pin.sym} 2180 1200 0 0 {name=l66 lab=cmfb_init_b}
-C {lab_pin.sym} 2220 1230 0 1 {name=l67 lab=outp}
-C {lab_pin.sym} 2220 1200 0 1 {name=l68 lab=vss}
-T {joins the sense cap to the output except while cmfb_init} 2330 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MSPP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 1 {name=l69 lab=sp}
-C {lab_pin.sym} -20 1440 0 0 {name=l70 lab=cmfb_init}
-C {lab_pin.sym} 20 1470 0 1 {name=l71 lab=outp}
-C {lab_pin.sym} 20 1440 0 1 {name=l72 lab=vdd}
-T {pmos half, the output swings across mid-rail} 130 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1440 0 0 {name=MSNN l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1410 0 1 {name=l73 lab=sn}
-C {lab_pin.sym} 1080 1440 0 0 {name=l74 lab=cmfb_init_b}
-C {lab_pin.sym} 1120 1470 0 1 {name=l75 lab=outn}
-C {lab_pin.sym} 1120 1440 0 1 {name=l76 lab=vss}
-T {joins the sense cap to the output except while cmfb_init} 1230 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1440 0 0 {name=MSNP l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1410 0 1 {name=l77 lab=sn}
-C {lab_pin.sym} 2180 1440 0 0 {name=l78 lab=cmfb_init}
-C {lab_pin.sym} 2220 1470 0 1 {name=l79 lab=outn}
-C {lab_pin.sym} 2220 1440 0 1 {name=l80 lab=vdd}
-T {pmos half, the output swings across mid-rail} 2330 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MSI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 1 {name=l81 lab=cmfb}
-C {lab_pin.sym} -20 1680 0 0 {name=l82 lab=cmfb_init}
-C {lab_pin.sym} 20 1710 0 1 {name=l83 lab=vbcm}
-C {lab_pin.sym} 20 1680 0 1 {name=l84 lab=vss}
-T {holds the cmfb node at vbcm while cmfb_init} 130 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 1680 0 0 {name=CRP1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1650 0 1 {name=l85 lab=rp}
 C {lab_pin.sym} 1100 1710 0 1 {name=l86 lab=rb}
@@ -151,37 +121,37 @@ T {refresh unit 100 fF, the only one charged to refp, so the four average 0.5 V}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1920 0 0 {name=MRPN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1890 0 1 {name=l93 lab=rp}
 C {lab_pin.sym} 2180 1920 0 0 {name=l94 lab=ph1d}
-C {lab_pin.sym} 2220 1950 0 1 {name=l95 lab=sp}
+C {lab_pin.sym} 2220 1950 0 1 {name=l95 lab=outp}
 C {lab_pin.sym} 2220 1920 0 1 {name=l96 lab=vss}
 T {refresh caps onto the sense node in phase 1} 2330 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MRPP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 1 {name=l97 lab=rp}
 C {lab_pin.sym} -20 2160 0 0 {name=l98 lab=ph1d_b}
-C {lab_pin.sym} 20 2190 0 1 {name=l99 lab=sp}
+C {lab_pin.sym} 20 2190 0 1 {name=l99 lab=outp}
 C {lab_pin.sym} 20 2160 0 1 {name=l100 lab=vdd}
 T {pmos half for the upper swing} 130 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2160 0 0 {name=MRNN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 2130 0 1 {name=l101 lab=rn}
 C {lab_pin.sym} 1080 2160 0 0 {name=l102 lab=ph1d}
-C {lab_pin.sym} 1120 2190 0 1 {name=l103 lab=sn}
+C {lab_pin.sym} 1120 2190 0 1 {name=l103 lab=outn}
 C {lab_pin.sym} 1120 2160 0 1 {name=l104 lab=vss}
 T {refresh caps onto the sense node in phase 1} 1230 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2160 0 0 {name=MRNP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 2130 0 1 {name=l105 lab=rn}
 C {lab_pin.sym} 2180 2160 0 0 {name=l106 lab=ph1d_b}
-C {lab_pin.sym} 2220 2190 0 1 {name=l107 lab=sn}
+C {lab_pin.sym} 2220 2190 0 1 {name=l107 lab=outn}
 C {lab_pin.sym} 2220 2160 0 1 {name=l108 lab=vdd}
 T {pmos half for the upper swing} 2330 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MRQN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l109 lab=rq}
 C {lab_pin.sym} -20 2400 0 0 {name=l110 lab=ph1d}
-C {lab_pin.sym} 20 2430 0 1 {name=l111 lab=sn}
+C {lab_pin.sym} 20 2430 0 1 {name=l111 lab=outn}
 C {lab_pin.sym} 20 2400 0 1 {name=l112 lab=vss}
 T {refresh caps onto the sense node in phase 1} 130 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2400 0 0 {name=MRQP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 2370 0 1 {name=l113 lab=rq}
 C {lab_pin.sym} 1080 2400 0 0 {name=l114 lab=ph1d_b}
-C {lab_pin.sym} 1120 2430 0 1 {name=l115 lab=sn}
+C {lab_pin.sym} 1120 2430 0 1 {name=l115 lab=outn}
 C {lab_pin.sym} 1120 2400 0 1 {name=l116 lab=vdd}
 T {pmos half for the upper swing} 1230 2360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2400 0 0 {name=MRPR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
