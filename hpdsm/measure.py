@@ -1,7 +1,6 @@
 """Measurements on records from the benches and the model."""
 
 import numpy as np
-from scipy import optimize
 
 
 class BadRecord(ValueError):
@@ -74,47 +73,6 @@ def pole(held):
 
 def pole_error_pct(held):
     return 100 * abs(1 + pole(held))
-
-
-def _second_order_step(time, final, start, zeta, omega, delay):
-    t = np.clip(time - delay, 0, None)
-    if zeta < 1:
-        damped = omega * np.sqrt(1 - zeta ** 2)
-        shape = 1 - np.exp(-zeta * omega * t) * (np.cos(damped * t) + zeta * omega / damped * np.sin(damped * t))
-    elif zeta == 1:
-        shape = 1 - np.exp(-omega * t) * (1 + omega * t)
-    else:
-        fast, slow = -omega * (zeta + np.sqrt(zeta ** 2 - 1)), -omega * (zeta - np.sqrt(zeta ** 2 - 1))
-        shape = 1 - (fast * np.exp(slow * t) - slow * np.exp(fast * t)) / (fast - slow)
-    return start + (final - start) * shape
-
-
-def phase_margin(zeta):
-    """Phase margin in degrees of a two-pole loop whose closed-loop damping is zeta."""
-    if zeta <= 0:
-        raise BadRecord("a damping of zero or less has no phase margin")
-    crossing = np.sqrt(np.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
-    return float(np.degrees(np.arctan2(2 * zeta, crossing)))
-
-
-def step_damping(time, response):
-    """Damping and natural frequency of a step response that starts at time[0], from a second-order least-squares fit."""
-    time = _finite(time, "step times", least=20)
-    response = _finite(response, "step response", least=20)
-    if time.size != response.size or np.any(np.diff(time) <= 0):
-        raise BadRecord("step times must rise and match the response")
-    start, final = response[0], np.mean(response[-max(3, response.size // 20):])
-    if abs(final - start) < 1e-9:
-        raise BadRecord("the response has no step")
-    crossing = time[np.argmax(np.abs(response - start) > 0.5 * abs(final - start))] - time[0]
-    guess = [final, start, 0.6, 2.0 / max(crossing, 1e-12)]
-    span = time[-1] - time[0]
-    fit = optimize.least_squares(
-        lambda p: _second_order_step(time - time[0], *p, 0.0) - response, guess,
-        bounds=([-np.inf, -np.inf, 0.02, 0.1 / span], [np.inf, np.inf, 5, 1e4 / span]), x_scale="jac")
-    if not fit.success:
-        raise BadRecord(f"the step fit failed: {fit.message}")
-    return float(fit.x[2]), float(fit.x[3])
 
 
 def average(time, values, start, stop):

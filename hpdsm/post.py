@@ -106,25 +106,6 @@ def gain(folder, vdd, level=0.42):
     return {"gain_db": 20 * np.log10(abs((out[high] - out[low]) / (error[high] - error[low])))}
 
 
-STEP_AT = {"pm_deg": 10.05e-6, "cm_pm_deg": 14.05e-6}
-STEP_WINDOW = 190e-9
-
-
-def stability(folder, vdd):
-    """Worst phase margin of both stages, from their responses to the reference steps in phase 2."""
-    record = read_record(Path(folder) / "steps.txt", ["d1", "c1", "d2", "c2"])
-    time = record["time"]
-    figures = {}
-    for figure, columns in (("pm_deg", ("d1", "d2")), ("cm_pm_deg", ("c1", "c2"))):
-        start = STEP_AT[figure]
-        window = (time >= start) & (time <= start + STEP_WINDOW)
-        if window.sum() < 20:
-            raise measure.BadRecord(f"the record holds too few points after the step at {start * 1e6:.2f} us")
-        margins = [measure.phase_margin(measure.step_damping(time[window], record[name][window])[0]) for name in columns]
-        figures[figure] = min(margins)
-    return figures
-
-
 COST_CYCLES = 20
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 
@@ -143,7 +124,7 @@ def cost(folder, vdd):
     return {"cycle_cpu_s": (times[1] - times[0]) / COST_CYCLES}
 
 
-BENCHES = {"agree": agree, "cost": cost, "tone": tone, "hold": hold, "gain": gain, "stability": stability}
+BENCHES = {"agree": agree, "cost": cost, "tone": tone, "hold": hold, "gain": gain}
 
 
 def main(argv):

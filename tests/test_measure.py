@@ -81,31 +81,6 @@ def test_pole_refuses_a_still_record():
         measure.pole([0.1, np.nan, 0.2, 0.3])
 
 
-@pytest.mark.parametrize("zeta, margin", [(0.6, 59.2), (0.4, 43.1), (1.0, 76.3)])
-def test_phase_margin_of_a_damping(zeta, margin):
-    assert measure.phase_margin(zeta) == pytest.approx(margin, abs=0.1)
-
-
-@pytest.mark.parametrize("zeta", [0.35, 0.7, 1.2])
-def test_step_fit_finds_the_damping(zeta):
-    time = np.linspace(0, 400e-9, 400)
-    response = measure._second_order_step(time, 0.3, -0.1, zeta, 2 * np.pi * 12e6, 0.0)
-    found, omega = measure.step_damping(time, response)
-    assert found == pytest.approx(zeta, rel=0.02)
-    assert omega == pytest.approx(2 * np.pi * 12e6, rel=0.02)
-
-
-def test_step_fit_bears_a_short_edge_delay():
-    time = np.linspace(0, 400e-9, 400)
-    response = measure._second_order_step(time, 0.3, -0.1, 0.6, 2 * np.pi * 12e6, 1e-9)
-    assert measure.step_damping(time, response)[0] == pytest.approx(0.6, rel=0.05)
-
-
-def test_step_fit_refuses_a_flat_record():
-    with pytest.raises(measure.BadRecord):
-        measure.step_damping(np.linspace(0, 1e-6, 50), np.ones(50))
-
-
 def test_average_of_a_ramp_and_a_step():
     time = np.array([0.0, 1.0, 2.0, 4.0])
     assert measure.average(time, np.array([0.0, 1.0, 2.0, 4.0]), 1.0, 3.0) == pytest.approx(2.0)

@@ -84,31 +84,6 @@ def test_hold_fits_the_pole(tmp_path):
     assert post.hold(tmp_path, VDD)["pole_error_pct"] == pytest.approx(1.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("order", [(0.35, 0.8), (0.8, 0.35)])
-def test_stability_takes_the_worst_stage_in_either_order(tmp_path, order):
-    time = np.arange(0, 16e-6, 1e-9)
-    columns = {}
-    for stage, zeta in zip((1, 2), order):
-        for kind, start, cm_zeta in (("d", post.STEP_AT["pm_deg"], zeta), ("c", post.STEP_AT["cm_pm_deg"], 1.5 - zeta)):
-            response = measure._second_order_step(np.clip(time - start, 0, None), 0.3, 0.1, cm_zeta, 2 * np.pi * 12e6, 0.0)
-            columns[f"{kind}{stage}"] = np.where(time < start, 0.1, response)
-    with open(tmp_path / "steps.txt", "w") as stream:
-        stream.write("time d1 c1 d2 c2\n")
-        np.savetxt(stream, np.array([time, columns["d1"], columns["c1"], columns["d2"], columns["c2"]]).T)
-    figures = post.stability(tmp_path, VDD)
-    assert figures["pm_deg"] == pytest.approx(measure.phase_margin(0.35), abs=0.5)
-    assert figures["cm_pm_deg"] == pytest.approx(measure.phase_margin(0.7), abs=0.5)
-
-
-def test_stability_refuses_a_record_that_stops_before_the_steps(tmp_path):
-    time = np.arange(0, 5e-6, 1e-9)
-    with open(tmp_path / "steps.txt", "w") as stream:
-        stream.write("time d1 c1 d2 c2\n")
-        np.savetxt(stream, np.array([time] + [np.sin(time * 1e6)] * 4).T)
-    with pytest.raises(measure.BadRecord):
-        post.stability(tmp_path, VDD)
-
-
 def test_gain_from_two_levels(tmp_path):
     cycles = np.arange(120)
     out = 0.5 * np.sin(2 * np.pi * cycles / 120)

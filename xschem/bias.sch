@@ -50,23 +50,23 @@ C {lab_pin.sym} 1080 480 0 0 {name=l28 lab=vbp}
 C {lab_pin.sym} 1120 510 0 1 {name=l29 lab=vbnc}
 C {lab_pin.sym} 1120 480 0 1 {name=l30 lab=vdd}
 T {1 uA into the vbnc branch} 1230 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MN3 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MN3 l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 450 0 1 {name=l31 lab=vbnc}
 C {lab_pin.sym} 2180 480 0 0 {name=l32 lab=vbnc}
 C {lab_pin.sym} 2220 510 0 1 {name=l33 lab=yn}
 C {lab_pin.sym} 2220 480 0 1 {name=l34 lab=vss}
 T {vbnc diode, one nmos cascode finger at the cascode density} 2330 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=RN w=0.5u l=36u model=rppd body=vss spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=RN w=0.5u l=42u model=rppd body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 0 690 0 1 {name=l35 lab=yn}
 C {lab_pin.sym} 0 750 0 1 {name=l36 lab=vss}
-T {148 kohm at 1 uA sets the folding nodes near 0.16 V} 130 680 0 0 0.2 0.2 {}
+T {172 kohm at 1 uA sets the folding nodes near 0.2 V} 130 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MP3 l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 690 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1080 720 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 1120 750 0 1 {name=l39 lab=wc}
 C {lab_pin.sym} 1120 720 0 1 {name=l40 lab=vdd}
 T {3 uA into the sink replica} 1230 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 720 0 0 {name=MN4C l=8u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 720 0 0 {name=MN4C l=6u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 690 0 1 {name=l41 lab=vbcm}
 C {lab_pin.sym} 2180 720 0 0 {name=l42 lab=vbnc}
 C {lab_pin.sym} 2220 750 0 1 {name=l43 lab=zn}

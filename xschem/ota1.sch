@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=1u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=1u w=84u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ts}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {tail 20 uA, 20 unit fingers of the vbp mirror} 130 -40 0 0 0.2 0.2 {}
+T {tail 21 uA, 21 unit fingers of the vbp mirror} 130 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTS l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l5 lab=ts}
 C {lab_pin.sym} 1080 0 0 0 {name=l6 lab=bias_en_b}
@@ -21,13 +21,13 @@ C {lab_pin.sym} 2220 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 2180 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 2220 30 0 1 {name=l11 lab=xn}
 C {lab_pin.sym} 2220 0 0 1 {name=l12 lab=tail}
-T {input pair 10 uA each, weak inversion, l 0.5u keeps the summing-node load low} 2330 -40 0 0 0.2 0.2 {}
+T {input pair 10.5 uA each, weak inversion, l 0.5u keeps the summing-node load low} 2330 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=M2 l=0.5u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -20 240 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 20 270 0 1 {name=l15 lab=xp}
 C {lab_pin.sym} 20 240 0 1 {name=l16 lab=tail}
-T {input pair 10 uA each, weak inversion, l 0.5u keeps the summing-node load low} 130 200 0 0 0.2 0.2 {}
+T {input pair 10.5 uA each, weak inversion, l 0.5u keeps the summing-node load low} 130 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=MSP l=8u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 210 0 1 {name=l17 lab=xp}
 C {lab_pin.sym} 1080 240 0 0 {name=l18 lab=vbcm}
@@ -52,42 +52,42 @@ C {lab_pin.sym} 1080 480 0 0 {name=l30 lab=cmfb}
 C {lab_pin.sym} 1120 510 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1120 480 0 1 {name=l32 lab=vss}
 T {cmfb sink, 6 of the 18 fingers, same 8u/8u finger as the vbcm replica} 1230 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MNCP l=8u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MNCP l=6u w=42u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 450 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 2180 480 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 2220 510 0 1 {name=l35 lab=xp}
 C {lab_pin.sym} 2220 480 0 1 {name=l36 lab=vss}
-T {nmos cascode 8 uA, fingers 8u/8u, density set by vbnc} 2330 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNCN l=8u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nmos cascode 7 uA, fingers 6u/6u, density set by vbnc, short for a folding-node pole well above the unity-gain frequency} 2330 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNCN l=6u w=42u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} -20 720 0 0 {name=l38 lab=vbnc}
 C {lab_pin.sym} 20 750 0 1 {name=l39 lab=xn}
 C {lab_pin.sym} 20 720 0 1 {name=l40 lab=vss}
-T {nmos cascode 8 uA, fingers 8u/8u, density set by vbnc} 130 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MPCP l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {nmos cascode 7 uA, fingers 6u/6u, density set by vbnc, short for a folding-node pole well above the unity-gain frequency} 130 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MPCP l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 690 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 1080 720 0 0 {name=l42 lab=vbpc}
 C {lab_pin.sym} 1120 750 0 1 {name=l43 lab=pp}
 C {lab_pin.sym} 1120 720 0 1 {name=l44 lab=vdd}
-T {pmos cascode 8 uA, fingers 4u/1u, density set by vbpc} 1230 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 720 0 0 {name=MPCN l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos cascode 7 uA, fingers 4u/1u, density set by vbpc} 1230 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 720 0 0 {name=MPCN l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 690 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 2180 720 0 0 {name=l46 lab=vbpc}
 C {lab_pin.sym} 2220 750 0 1 {name=l47 lab=pn}
 C {lab_pin.sym} 2220 720 0 1 {name=l48 lab=vdd}
-T {pmos cascode 8 uA, fingers 4u/1u, density set by vbpc} 2330 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MLP l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos cascode 7 uA, fingers 4u/1u, density set by vbpc} 2330 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MLP l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l49 lab=pp}
 C {lab_pin.sym} -20 960 0 0 {name=l50 lab=vbp}
 C {lab_pin.sym} 20 990 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 960 0 1 {name=l52 lab=vdd}
-T {branch source 8 uA, 8 fingers of the vbp mirror, at least 0.8 of half the tail so the output slews on both sides} 130 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=MLN l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {branch source 7 uA, 7 fingers of the vbp mirror, two thirds of half the tail so the output slews on both sides} 130 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=MLN l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 930 0 1 {name=l53 lab=pn}
 C {lab_pin.sym} 1080 960 0 0 {name=l54 lab=vbp}
 C {lab_pin.sym} 1120 990 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1120 960 0 1 {name=l56 lab=vdd}
-T {branch source 8 uA, 8 fingers of the vbp mirror, at least 0.8 of half the tail so the output slews on both sides} 1230 920 0 0 0.2 0.2 {}
+T {branch source 7 uA, 7 fingers of the vbp mirror, two thirds of half the tail so the output slews on both sides} 1230 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 960 0 0 {name=MCL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 930 0 1 {name=l57 lab=cmfb}
 C {lab_pin.sym} 2180 960 0 0 {name=l58 lab=bias_en_b}

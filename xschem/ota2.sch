@@ -52,18 +52,18 @@ C {lab_pin.sym} 1080 480 0 0 {name=l30 lab=cmfb}
 C {lab_pin.sym} 1120 510 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1120 480 0 1 {name=l32 lab=vss}
 T {cmfb sink, 2 of the 5 fingers, same 8u/8u finger as the vbcm replica} 1230 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MNCP l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 480 0 0 {name=MNCP l=6u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 450 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 2180 480 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 2220 510 0 1 {name=l35 lab=xp}
 C {lab_pin.sym} 2220 480 0 1 {name=l36 lab=vss}
-T {nmos cascode 2 uA, fingers 8u/8u, density set by vbnc} 2330 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNCN l=8u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nmos cascode 2 uA, fingers 6u/6u, density set by vbnc} 2330 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNCN l=6u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} -20 720 0 0 {name=l38 lab=vbnc}
 C {lab_pin.sym} 20 750 0 1 {name=l39 lab=xn}
 C {lab_pin.sym} 20 720 0 1 {name=l40 lab=vss}
-T {nmos cascode 2 uA, fingers 8u/8u, density set by vbnc} 130 680 0 0 0.2 0.2 {}
+T {nmos cascode 2 uA, fingers 6u/6u, density set by vbnc} 130 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MPCP l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 690 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 1080 720 0 0 {name=l42 lab=vbpc}

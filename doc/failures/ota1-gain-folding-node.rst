@@ -1,0 +1,29 @@
+Gain of ota1 with the larger branch current
+===========================================
+
+What failed
+-----------
+
+With 8 uA branches the mid-swing gain of ``ota1_open`` fell to 58.0 dB at
+ff_hot, and the gain bench at ff_hot read 58.1 dB between held levels of
++-0.33 V (runs ``o1_b_ff_hot`` and ``gain_A_ff_hot``, schematic). The first
+circuit had read 60.1 dB there.
+
+Cause
+-----
+
+The sinks carry the whole tail plus both branches, so their conductance rises
+with the branch current while the input transconductance does not. At 85 C
+their drain sat at 0.167 V against a saturation voltage of 0.170 V, so they
+worked at the edge of the triode region (gds 7 uS for 10.7 uA).
+
+Fix
+---
+
+The vbnc resistor (RN) is 42u long, which lifts the folding nodes to
+0.19 to 0.21 V, and the tail went to 21 fingers with 7 uA branches, which keeps
+ota1 at 38.5 uA at tt. ``ota1_open`` now gives 59.0 to 62.0 dB mid-swing and
+51.2 to 59.5 dB at the swing ends over the four corners. Sinks of 16u/16u
+fingers gave another 1.2 dB but added tens of picofarads to ``vbcm``, which then
+settled too slowly for the common mode at reset release (69 mV at ff_hot), so
+they were not kept.
