@@ -19,11 +19,10 @@ rate was set by the 3 uA branches while the tail current went into gain.
 Fix
 ---
 
-The tail is 20 unit fingers of the ``vbp`` mirror and each branch 8 fingers
-(22.4 uA and 8.5 uA at tt, 39.4 uA in all). The sinks keep carrying the
+The tail is 21 unit fingers of the ``vbp`` mirror and each branch 7 fingers
+(23.5 uA and 7.5 uA at tt, 38.5 uA in all). The sinks keep carrying the
 whole tail with 12 fixed and 6 CMFB fingers a side. The same step now slews
-at 8.14 V/us for 77 ns and settles in 266 ns at ss_hot (run
-``slew1_b_ss_hot``). ``ota1_open`` gives 58.0 to 62.5 dB between held
-levels of -0.2 V and 0.2 V at ss_cold, ss_hot and ff_hot. ota2 was left as it
-was, because its 2 uA branches are two thirds of half its tail and a 0.62 V
-step in ``ota2_open`` slews for 55 ns and settles in 222 ns at ss_hot.
+at 7.8 V/us for 79 ns and settles in 286 ns at ss_hot, and in 160 to 237 ns
+at the other corners (runs ``ota1_slew_*``). ota2 was left as it was, because
+its 2 uA branches are two thirds of half its tail and a 0.62 V step in
+``ota2_open`` slews for 55 ns and settles in 222 ns at ss_hot.
