@@ -31,7 +31,7 @@ rph2 ph2_s ph2 200
 rph2d ph2d_s ph2d 200
 rph2db ph2db_s ph2d_b 200
 
-* cmfb precharge, then integrator reset released
+* cmfb_init as the sequencer drives it, then integrator reset released
 vinit init_s 0 pwl(0 {vdd} 4.2u {vdd} 4.201u 0)
 vinitb initb_s 0 pwl(0 0 4.2u 0 4.201u {vdd})
 rinit init_s init 1k
