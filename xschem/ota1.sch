@@ -12,7 +12,7 @@ N -520 -30 -520 -60 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -540 120 0 0 {name=MPCN l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -520 120 -430 120 {}
 C {lab_pin.sym} -430 120 0 1 {name=l1 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 240 0 0 {name=MNCN l=6u w=42u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 240 0 0 {name=MNCN l=6u w=63u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -520 240 -430 240 {}
 C {lab_pin.sym} -430 240 0 1 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -540 420 0 0 {name=MSN l=8u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -23,7 +23,7 @@ T {branch source, 7 fingers of the vbp mirror,
 two thirds of half the tail so both outputs slew
 tt: 7.5 uA, branch sources 1.02 V} -980 -70 0 0 0.2 0.2 {}
 T {pmos cascode, fingers 4u/1u at the vbpc density} -980 80 0 0 0.2 0.2 {}
-T {nmos cascode, fingers 6u/6u at the vbnc density,
+T {nmos cascode, fingers 9u/6u at the vbnc density,
 short for a folding-node pole far above
 the unity-gain frequency
 tt: folding nodes 0.20 V, outputs 0.50 V} -980 220 0 0 0.2 0.2 {}
@@ -65,7 +65,7 @@ N 520 -30 520 -60 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 120 0 1 {name=MPCP l=1u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 120 430 120 {}
 C {lab_pin.sym} 430 120 0 0 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 240 0 1 {name=MNCP l=6u w=42u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 240 0 1 {name=MNCP l=6u w=63u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 240 430 240 {}
 C {lab_pin.sym} 430 240 0 0 {name=l11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 420 0 1 {name=MSP l=8u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -12,7 +12,7 @@ N -520 -30 -520 -60 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -540 120 0 0 {name=MPCN l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -520 120 -430 120 {}
 C {lab_pin.sym} -430 120 0 1 {name=l1 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 240 0 0 {name=MNCN l=6u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 240 0 0 {name=MNCN l=6u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -520 240 -430 240 {}
 C {lab_pin.sym} -430 240 0 1 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -540 420 0 0 {name=MSN l=8u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -22,7 +22,7 @@ N -330 420 -330 450 {}
 T {branch source, 2 fingers of the vbp mirror
 tt: 2.1 uA, branch sources 1.02 V} -980 -70 0 0 0.2 0.2 {}
 T {pmos cascode, fingers 4u/1u at the vbpc density} -980 80 0 0 0.2 0.2 {}
-T {nmos cascode, fingers 6u/6u at the vbnc density
+T {nmos cascode, fingers 9u/6u at the vbnc density
 tt: folding nodes 0.20 V, outputs 0.50 V} -980 220 0 0 0.2 0.2 {}
 T {fixed sink, 3 of the 5 fingers 8u/8u
 tt: 3.2 uA} -980 450 0 0 0.2 0.2 {}
@@ -59,7 +59,7 @@ N 520 -30 520 -60 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 120 0 1 {name=MPCP l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 120 430 120 {}
 C {lab_pin.sym} 430 120 0 0 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 240 0 1 {name=MNCP l=6u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 240 0 1 {name=MNCP l=6u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 240 430 240 {}
 C {lab_pin.sym} 430 240 0 0 {name=l11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 420 0 1 {name=MSP l=8u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -24,7 +24,7 @@ The sense caps sit on the outputs at all times and the tie is removed, so the
 loop regulates from the moment the bias is released. The refresh caps keep
 charging across the reference (``refn``, ``refp`` against ``vbcm``) in phase 2,
 which precharges the sense caps over the five cycles of reset without ever
-shorting them. The release error is now 10.7 to 26.8 mV and the error at the
-ready edge 3.0 to 8.0 mV at the four corners (runs ``cm_startup_*``).
+shorting them. The release error is now 10.7 to 31.2 mV and the error at the
+ready edge 3.2 to 8.7 mV at the four corners (runs ``cm_startup_*``).
 ``cmfb_init`` and ``cmfb_init_b`` stay in the port list of both OTAs but drive
 nothing inside them.

@@ -19,9 +19,10 @@ unity-gain frequency.
 Fix
 ---
 
-The cascodes of both OTAs and the matching bias fingers (MN3, MN4C) use 6u/6u
-fingers. The margin is now 69.6 to 86.9 deg at the four corners and the
-common-mode margin 87.1 to 92.5 deg (runs ``loop_gain_*`` in the final set).
-Fingers of 4u/4u gave 77 deg but lost another 1.5 dB of gain, and halving
-the finger width at 8u length raised the cascode saturation voltage and cost
-3 dB at the swing ends.
+The cascodes of both OTAs and the matching bias fingers (MN3, MN4C) are 6u
+long with 9u-wide fingers. The worst differential margin is now 67.4 deg
+(stage 2 at ff_hot, 70.7 deg for stage 1) and the common-mode margin 86.3 to
+92.9 deg over the four corners (runs ``loop_gain_*``). Fingers of 4u/4u gave
+77 deg but lost 1.5 dB of gain. Fingers of 6u/6u gave 69.5 deg, but their
+higher saturation voltage cost 1.6 dB of gain at the swing ends, and halving
+the finger width at 8u length cost 3 dB there.

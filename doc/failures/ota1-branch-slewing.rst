@@ -22,7 +22,7 @@ Fix
 The tail is 21 unit fingers of the ``vbp`` mirror and each branch 7 fingers
 (23.5 uA and 7.5 uA at tt, 38.5 uA in all). The sinks keep carrying the
 whole tail with 12 fixed and 6 CMFB fingers a side. The same step now slews
-at 7.8 V/us for 79 ns and settles in 286 ns at ss_hot, and in 160 to 237 ns
+at 7.7 V/us for 82 ns and settles in 279 ns at ss_hot, and in 178 to 232 ns
 at the other corners (runs ``ota1_slew_*``). ota2 was left as it was, because
 its 2 uA branches are two thirds of half its tail and a 0.62 V step in
 ``ota2_open`` slews for 55 ns and settles in 222 ns at ss_hot.
