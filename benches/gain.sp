@@ -2,17 +2,9 @@ First stage OTA gain from its summing-node error, loaded by stage 2
 
 .include ../spice/stage1.spice
 .include ../spice/stage2.spice
-.param vdc=0.01
-
-vsupply vdd 0 {vdd}
-vbench vbench 0 {vdd}
-ibench vbench ibias 5u
-xcibias ibias 0 cparasitic c=1p
-
-vrefp refp_source 0 0.8
-rrefp refp_source refp 200
-vrefn refn_source 0 0.4
-rrefn refn_source refn 200
+.include macro_sources.spice
+.include ../build/stimulus/stage.spice
+.param vdc=-0.015
 
 * the chopped dc input sits on the stage's resonance, so the held output ramps through the swing
 vinp inp_source 0 {0.6+vdc}
@@ -20,20 +12,6 @@ rinp inp_source inp 1k
 vinn inn_source 0 {0.6-vdc}
 rinn inn_source inn 1k
 
-vclk clk_source 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
-rclk clk_source clk 100
-
-* the sequencer's levels: bias on from 0.5 us, cmfb precharge and reset until 6.1 us, y held high
-vbias bias_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
-rbias bias_source bias_en 1k
-vbiasb biasb_source 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-rbiasb biasb_source bias_en_b 1k
-vreset reset_source 0 pwl(0 {vdd} 6.1u {vdd} 6.101u 0)
-rreset reset_source reset 1k
-vcmfb cmfb_source 0 pwl(0 {vdd} 6.1u {vdd} 6.101u 0)
-rcmfb cmfb_source cmfb_init 1k
-vcmfbb cmfbb_source 0 pwl(0 0 6.1u 0 6.101u {vdd})
-rcmfbb cmfbb_source cmfb_init_b 1k
 * stage 2 stays at reset: it loads stage 1, and the resonator sees no v2
 vreset2 reset2_source 0 {vdd}
 rreset2 reset2_source reset2 1k
@@ -41,10 +19,6 @@ vy y_source 0 {vdd}
 ry y_source y 1k
 vyb yb_source 0 0
 ryb yb_source y_b 1k
-* the clock generator leaves power-down as in the macro, so chop starts low
-vpd pd_source 0 pwl(0 {vdd} 0.4u {vdd} 0.401u 0)
-vsw vdd_sw 0 pwl(0 0 0.4u 0 0.41u {vdd})
-rpd pd_source pd 1k
 
 xbias vdd 0 ibias bias_en bias_en_b vbp vbpc vbnc vbcm vsref bias
 xclk vdd vdd_sw 0 clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop clockgen
@@ -53,11 +27,10 @@ xs1 vdd 0 inp inn refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b chop y y_b res
 xs2 vdd 0 v1p v1n refp refn vsref ph1 ph2 ph1d ph2d ph1d_b ph2d_b y y_b reset2
 + cmfb_init cmfb_init_b bias_en_b vbp vbpc vbnc vbcm v2p v2n stage2
 .nodeset v(chop)=0 v(ph1)=0 v(ph2)=1 v(latch)=1 v(ph2d)=1 v(ph1d)=0
-xcclk clk 0 cparasitic c=50f
 xcmp v2p 0 cparasitic c=20f
 xcmn v2n 0 cparasitic c=20f
 
-.tran 10n 100u
+.tran 10n 60u
 .control
 save v1p v1n xs1.sum_p xs1.sum_n
 run

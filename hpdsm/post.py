@@ -86,17 +86,53 @@ def tone(folder, vdd, cycles=None):
     return {"sndr_db": measure.sndr(demodulated, cycle_bin, model.band_bins(cycles))}
 
 
-HOLD_FROM = 10
+HOLD_CYCLES = 20
+
+# largest held-state step of the ideal loop at -6 dBFS, 5 kHz (v1 0.654 V, v2 0.535 V in
+# 2^16 cycles), and two full scales for the full-scale case
+SWING_V = 0.654
+FULL_V = 2 * FULL_SCALE
+SWING2_V = 0.535
+
+
+def held_states(folder, name):
+    record = read_record(Path(folder) / name, ["held"])
+    return at_cycles(record["time"], record["held"], 0.45 * PERIOD)
+
+
+def pole_window(held, first, least, most=np.inf):
+    """Pole error and swing of the 20 held states from cycle first, whose swing must lie within least and most volts."""
+    window = held[first:first + HOLD_CYCLES]
+    if window.size < HOLD_CYCLES:
+        raise measure.BadRecord(f"the record holds {window.size} held states from cycle {first}, not {HOLD_CYCLES}")
+    swing = float(np.ptp(window))
+    if not least <= swing <= most:
+        raise measure.BadRecord(f"the held states from cycle {first} swing {swing:.3f} V, outside {least} to {most} V")
+    return measure.pole_error_pct(window), swing
 
 
 def hold(folder, vdd):
-    """Pole error from 20 held states, from the cycle after the input pulse (cycle 9) has been integrated."""
-    record = read_record(Path(folder) / "hold.txt", ["held"])
-    held = at_cycles(record["time"], record["held"], 0.45 * PERIOD)
-    window = held[HOLD_FROM:HOLD_FROM + 20]
-    if window.size < 20 or np.ptp(window) < 0.02:
-        raise measure.BadRecord("the record holds no 20 moving held states after the pulse")
-    return {"pole_error_pct": measure.pole_error_pct(window), "held_swing_v": float(np.ptp(window))}
+    """Pole error from the 20 held states after the input pulse of cycle 8 has been integrated."""
+    error, swing = pole_window(held_states(folder, "hold.txt"), 10, 0.02)
+    return {"pole_error_pct": error, "held_swing_v": swing}
+
+
+def hold_swing(folder, vdd):
+    """Pole error at the largest swing of the -6 dBFS tone, after the input of cycles 8 to 10."""
+    error, swing = pole_window(held_states(folder, "hold_swing.txt"), 12, SWING_V, 1.25 * SWING_V)
+    return {"pole_error_swing_pct": error, "held_swing_v": swing}
+
+
+def hold_full(folder, vdd):
+    """Pole error at a swing of two full scales, after the input of cycles 8 to 10."""
+    error, swing = pole_window(held_states(folder, "hold_full.txt"), 12, FULL_V, 1.25 * FULL_V)
+    return {"pole_error_full_pct": error, "held_full_v": swing}
+
+
+def hold2(folder, vdd):
+    """Pole error of stage 2 from the 20 held states after the dac kick of cycle 9."""
+    error, swing = pole_window(held_states(folder, "hold2.txt"), 11, SWING2_V, 1.5 * SWING2_V)
+    return {"pole_error_pct": error, "held_swing_v": swing}
 
 
 def gain(folder, vdd, level=0.42):
@@ -154,7 +190,7 @@ def cost(folder, vdd):
     return figures
 
 
-BENCHES = {"agree": agree, "cost": cost, "tone": tone, "hold": hold, "gain": gain, "stability": stability}
+BENCHES = {"agree": agree, "cost": cost, "tone": tone, "hold": hold, "hold_swing": hold_swing, "hold_full": hold_full, "hold2": hold2, "gain": gain, "stability": stability}
 
 
 def main(argv):

@@ -107,15 +107,87 @@ def test_tone_refuses_a_record_shorter_than_asked(tmp_path):
         post.tone(tmp_path, VDD, cycles=1024)
 
 
-def test_hold_fits_the_pole(tmp_path):
-    cycles = np.arange(40)
-    held = np.where(cycles < 5, 0.0, 0.2 * (-0.99) ** np.clip(cycles - 5, 0, None))
-    time = np.arange(0, 40 * post.PERIOD, post.PERIOD / 50)
-    index = np.clip(np.floor((time - post.FIRST_RISE) / post.PERIOD).astype(int), 0, 39)
-    with open(tmp_path / "hold.txt", "w") as stream:
+def write_held(folder, name, held):
+    """A record that holds each state from one rising edge to the next."""
+    time = np.arange(0, len(held) * post.PERIOD, post.PERIOD / 50)
+    index = np.clip(np.floor((time - post.FIRST_RISE) / post.PERIOD).astype(int), 0, len(held) - 1)
+    with open(folder / name, "w") as stream:
         stream.write("time held\n")
-        np.savetxt(stream, np.array([time, held[index]]).T)
+        np.savetxt(stream, np.array([time, np.asarray(held)[index]]).T)
+
+
+def decay(cycles, start, amplitude, pole, offset=-0.067):
+    """Held states that leave offset at cycle start with the given pole."""
+    steps = np.clip(np.arange(cycles) - start, 0, None)
+    return np.where(np.arange(cycles) < start, 0.0, offset + amplitude * pole ** steps)
+
+
+def test_hold_fits_the_pole(tmp_path):
+    write_held(tmp_path, "hold.txt", decay(40, 5, 0.2, -0.99, offset=0.0))
     assert post.hold(tmp_path, VDD)["pole_error_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_hold_reads_a_pole_that_does_not_alternate(tmp_path):
+    write_held(tmp_path, "hold.txt", decay(40, 5, 0.2, 0.9))
+    assert post.hold(tmp_path, VDD)["pole_error_pct"] == pytest.approx(190.0, abs=1e-6)
+
+
+def test_hold_refuses_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(measure.BadRecord):
+        post.hold(tmp_path, VDD)
+    (tmp_path / "hold.txt").write_text("time held\n0 0.1\n1e-6 nan0\n")
+    with pytest.raises(measure.BadRecord):
+        post.hold(tmp_path, VDD)
+
+
+def test_hold_swing_fits_its_window(tmp_path):
+    write_held(tmp_path, "hold_swing.txt", decay(35, 12, 0.34, -0.996))
+    figures = post.hold_swing(tmp_path, VDD)
+    assert figures["pole_error_swing_pct"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["held_swing_v"] == pytest.approx(0.68, abs=0.01)
+
+
+def test_hold_full_fits_its_window(tmp_path):
+    write_held(tmp_path, "hold_full.txt", decay(35, 12, 0.42, -0.99))
+    figures = post.hold_full(tmp_path, VDD)
+    assert figures["pole_error_full_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["held_full_v"] == pytest.approx(0.84, abs=0.01)
+
+
+@pytest.mark.parametrize("amplitude", [0.25, 0.45])
+def test_hold_swing_refuses_a_window_off_the_tone_swing(tmp_path, amplitude):
+    write_held(tmp_path, "hold_swing.txt", decay(35, 12, amplitude, -0.996))
+    with pytest.raises(measure.BadRecord):
+        post.hold_swing(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("amplitude", [0.38, 0.55])
+def test_hold_full_refuses_a_window_off_full_scale(tmp_path, amplitude):
+    write_held(tmp_path, "hold_full.txt", decay(35, 12, amplitude, -0.99))
+    with pytest.raises(measure.BadRecord):
+        post.hold_full(tmp_path, VDD)
+
+
+def test_hold_full_refuses_a_record_that_stops_in_its_window(tmp_path):
+    write_held(tmp_path, "hold_full.txt", decay(28, 12, 0.42, -0.99))
+    with pytest.raises(measure.BadRecord):
+        post.hold_full(tmp_path, VDD)
+
+
+def test_hold2_fits_the_pole_after_the_kick(tmp_path):
+    write_held(tmp_path, "hold2.txt", decay(36, 11, 0.33, -0.995, offset=0.067))
+    figures = post.hold2(tmp_path, VDD)
+    assert figures["pole_error_pct"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["held_swing_v"] == pytest.approx(0.66, abs=0.01)
+
+
+def test_hold2_refuses_a_kick_that_shrank_the_swing(tmp_path):
+    write_held(tmp_path, "hold2.txt", decay(36, 11, 0.2, -0.995, offset=0.067))
+    with pytest.raises(measure.BadRecord):
+        post.hold2(tmp_path, VDD)
+    (tmp_path / "hold2.txt").unlink()
+    with pytest.raises(measure.BadRecord):
+        post.hold2(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("order", [(0.35, 0.8), (0.8, 0.35)])
