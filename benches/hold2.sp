@@ -15,7 +15,7 @@ vreset1 reset1_source 0 {vdd}
 rreset1 reset1_source reset1 1k
 
 * y is held high but low for the integrating phase of cycle 9, the one kick that sets
-* the held states; it changes in phase 1, where no dac switch is closed
+* the held states. It changes in phase 1, where no dac switch is closed.
 vy y_source 0 pwl(0 {vdd} 9.5u {vdd} 9.501u 0 10.5u 0 10.501u {vdd})
 ry y_source y 1k
 vyb yb_source 0 pwl(0 0 9.5u 0 9.501u {vdd} 10.5u {vdd} 10.501u 0)
