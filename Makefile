@@ -40,7 +40,7 @@ run: all
 
 # the full 2048-cycle tone record at typical, outside CI
 tone-record: all
-	signoff sim signoff/hpdsm.toml tone --corner tt --samples 0 --out build/tone-record
+	signoff sim signoff/hpdsm.toml tone_record --corner tt --samples 0 --out build/tone-record
 
 clean:
 	rm -rf build
