@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/spice/%.spice,$(schematics))
-stimuli := $(patsubst %,build/stimulus/%.spice,whole powerdown startup outputs stage)
+stimuli := $(patsubst %,build/stimulus/%.spice,whole powerdown startup outputs stage clockgen comparator powerctl)
 
 .PHONY: all netlists stimuli logic logic-bench test run tone-record clean
 

@@ -3,17 +3,7 @@ clockgen phases testbench
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-* switched rail, collapses after pd rises at 6 us
-vvdd_sw vdd_sw 0 pwl(0 {vdd} 6u {vdd} 6.5u 0)
-
-vclk clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-rclk clk_source clk 100
-xcclk clk vss cparasitic c=50f
-vpd pd_source 0 pwl(0 0 6u 0 6.001u {vdd})
-rpd pd_source pd 1k
-* integrator reset, released after the rise at 1.5 us and high again with pd
-vreset reset_source 0 pwl(0 {vdd} 1.5005u {vdd} 1.5015u 0 6u 0 6.001u {vdd})
-rreset reset_source reset 1k
+.include ../build/stimulus/clockgen.spice
 
 xdut vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop reset clockgen
 

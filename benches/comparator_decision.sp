@@ -5,17 +5,7 @@ vvss vss 0 0
 vvdd_sw vdd_sw 0 {vdd}
 vvdd_comp vdd_comp 0 {vdd}
 
-vclk clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
-rclk clk_source clk 100
-xcclk clk vss cparasitic c=50f
-vpd pd_source 0 0
-rpd pd_source pd 1k
-
-* the sequencer's levels: reset falls after the rise at 0.5 us, ready rises after the rise at 2.5 us
-vreset reset_source 0 pwl(0 {vdd} 0.5005u {vdd} 0.5015u 0)
-rreset reset_source reset 1k
-vready ready_source 0 pwl(0 0 2.5005u 0 2.5015u {vdd})
-rready ready_source ready 1k
+.include ../build/stimulus/comparator.spice
 
 * clock generator makes latch, the register clocks and chop
 xclock vdd vdd_sw vss clk pd ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop reset clockgen

@@ -3,22 +3,10 @@ powerctl sequence testbench
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-* enable low, high at 20 us, a 50 ns low pulse at 40 us
-venable enable_source 0 pwl(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0 40.05u 0 40.051u {vdd})
-renable enable_source enable 1k
-
-* sequencer requests, on vdd_sw and low in power-down
-vbias bias_source 0 pwl(0 0 22u 0 22.001u {vdd})
-vcmfb cmfb_source 0 pwl(0 0 24u 0 24.001u {vdd} 27u {vdd} 27.001u 0)
-vready ready_source 0 pwl(0 0 35u 0 35.001u {vdd})
-rbias bias_source bias_req 10k
-rcmfb cmfb_source cmfb_req 10k
-rready ready_source ready_req 10k
+.include ../build/stimulus/powerctl.spice
 
 * reset_req is high while the sequencer is held in reset, so it rises with vdd_sw;
 * an inverter on vdd_sw stands in for the sequencer's output cell
-vreset reset_source 0 pwl(0 0 27u 0 27.001u {vdd} 40u {vdd} 40.001u 0)
-rreset reset_source reset_in 1k
 xresetp reset_req reset_in vdd_sw vdd_sw sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 xresetn reset_req reset_in vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 
