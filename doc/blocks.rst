@@ -74,8 +74,11 @@ common-mode feedback. ota2 is ota1 scaled for its smaller load.
 ``vdd vss inp inn outp outn ph1 ph2 ph1d ph1d_b ph2d ph2d_b cmfb_init cmfb_init_b
 bias_en_b refp refn vbp vbpc vbnc vbcm``
 
-``outp`` rises when ``inp`` rises. ``cmfb_init`` precharges the CMFB sense caps across
-the CMFB reference while the integrators are held at reset.
+``outp`` rises when ``inp`` rises. The sense caps stay on the outputs from the release
+of the bias, and the refresh caps are precharged across the CMFB reference (``refn``,
+``refp`` against ``vbcm``) in every phase 1, so the common mode is regulated through
+reset. ``cmfb_init`` and ``cmfb_init_b`` stay on the ports but drive nothing inside the
+OTAs.
 
 bias
 ----
@@ -150,5 +153,8 @@ sequencer
 switches1, caps1, switches2, caps2
 ----------------------------------
 
-Stage switches, their phase and DAC decoding (always-on gates on ``vdd``), and the
-capacitor arrays. See the stage description in the datasheet.
+Stage switches, their phase and DAC decoding (transmission gates from the delayed
+phases, on ``vdd``), and the capacitor arrays. In both stages one pair of summing-side
+switches serves every capacitor on a summing node, so the ports ``c3p_s``, ``c3n_s``,
+``cgp_s`` and ``cgn_s`` of stage 1 and ``cdp_s``, ``cdn_s``, ``c3p_s`` and ``c3n_s`` of
+stage 2 connect nothing and are kept only for the port lists of the upper levels.

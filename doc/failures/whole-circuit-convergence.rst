@@ -34,46 +34,87 @@ Every whole-circuit deck now runs with the sign-off options, gear at reltol 1e-4
 and a 10 ns step limit; that setting ran all 40 us of the cost deck and is the
 one the tone record runs with. The search is in ``doc/attempts/tone-conversion.rst``.
 
-Still open
-----------
+Options tried before the cause was known
+----------------------------------------
 
-The whole circuit still stops now and then with "Timestep too small" at a rising
-clock edge (exactly at the source's corner) or at a ``ph1d`` or ``ph2d`` edge, with
-the sequencer in Icarus ("cause unrecorded") and with the kit-cell sequencer
-("trouble with node ibias", which is only the first free node that Newton's check
-meets). A stop is repeatable for a given deck, but any change of the step history
-(stop time, start of saving) moves it. On a 40 us copy of the cost deck with the
-kit-cell sequencer, which stopped at 31.25 us at the sign-off options, the following
-were tried one at a time and all stopped earlier or at the same edge: ``itl4=100``,
-trapezoidal steps at reltol 1e-4, ``maxord=1``, ``abstol=1e-10 vntol=1e-5``,
-``vntol=1e-7 abstol=1e-13``, reltol 3e-5, ``rshunt`` of 1e9 or 1e10, ``gmin=1e-9``
-and ``cshunt`` of 1e-15 (one run of ``cshunt=1e-16`` reached 40 us). Every stop
-happened with some internal stack nodes (the delay inverters' NMOS pairs, the
-comparator's output stage, the sequencer cells) 0.1 to 0.18 V beyond a rail after a
-gate edge. A clock without corners (a tanh of a sine with 2 ns edges) moved the first
-stop to 1.25 us, during a clock edge, so the source's breakpoint is not the cause.
-With ``vdd_sw`` tied to ``vdd`` inside a copy of the core the same deck ran to
-18.2 us, which points at the switched rail and its header but does not prove it.
-The cause is not found yet.
+On a 40 us copy of the cost deck with the kit-cell sequencer, which stopped at 31.25 us
+at the sign-off options, each of these only moved the stop: ``itl4=100``, trapezoidal
+steps at reltol 1e-4, ``maxord=1``, ``abstol=1e-10 vntol=1e-5``, ``vntol=1e-7
+abstol=1e-13``, reltol 3e-5, ``rshunt`` of 1e9 or 1e10, ``gmin=1e-9`` and ``cshunt`` of
+1e-15. Every stop happened with some internal stack nodes (the delay inverters' NMOS
+pairs, the comparator's output stage, the sequencer cells) 0.1 to 0.18 V beyond a rail
+after a gate edge. ``vntol=1e-4`` ran some of the reduced decks and is kept in the
+whole-circuit decks (100 uV against 4 mV for 1 %FS of the demodulated mean). The stage
+benches keep the default, since the summing-node error of the gain bench is about 0.4 mV.
 
-A bisection on a 40 us copy of the cost deck (kit-cell sequencer, the clock without
-corners, first stop at 1.25 us) narrowed it to two pairs of blocks. With both
-stages and the comparator replaced by fixed sources the deck still stopped at
-1.25 us. With only the power control and the kit-cell sequencer left it stopped at
-the enable edge (1.01 us, as ``vdd_sw`` rises), and with only the clock generator
-and the bias on ideal rails it stopped at a clock edge (22.2 us); the clock
-generator alone ran all 40 us, and the whole circuit without the sequencer ran to
-34.2 us. Each of those stops names a node that sits near 0 V (``ibias`` with the
-bias clamped, or ``clk``), where Newton's test allows only about 1 uV.
+Cause found
+-----------
 
-Two changes each removed some of the stops in those reduced decks. With the kit's
-gate-current switch of the thin-oxide MOS turned off in a copy of the models, the
-clock generator and bias deck ran all 40 us and the power control and sequencer
-deck ran to 25.7 us. That copy served only the search and is not used. With
-``vntol=1e-4`` the clock generator and bias deck ran all 40 us too, as did the
-40 us cost deck with the sequencer in Icarus, a hold mismatch sample and the gain
-deck at tt that had stopped before. The kit-cell cost deck still stopped (36.3 us
-against 31.3 us), and so did the startup deck (4.75 us against 2.25 us). The
-whole-circuit decks now set ``vntol=1e-4``. A tolerance of 100 uV is small against
-their figures (4 mV for 1 %FS of the demodulated mean) but not against the summing
-node of the gain bench (about 0.4 mV), so the stage benches keep the default.
+Inside a time step at a clock or delayed-phase edge Newton diverges: the kit's PSP
+model has no voltage limiting, a gate-driver or series-stack node overshoots by volts in
+one iteration, and ngspice 45 then retries every smaller step from that diverged
+iterate, not from the last accepted point, so every retry fails. The node that the
+message names is only the first one the convergence test reads. The circuit's own
+solution exists at every such step (tool notes, ngspice section).
+
+Breakpoint combs
+----------------
+
+Every whole-circuit and stage deck includes a stimulus file that ``benches/stimulus.py``
+writes from one table of clock and level edges. Besides the clock and the enable or
+sequencer-level sources it holds two PWL sources of 0 V into 1 kOhm: one puts a corner
+every 0.1 ns for 3 ns and every 0.5 ns up to 40 ns after each clk edge and repeats every
+period, the other does the same up to 100 ns after t = 0 and after each level edge. At
+each corner ngspice drops to first order and restarts with a small step, so no step
+reaches across an internal edge from a far point. The window reaches 40 ns because the
+delayed phases and the register edge come up to 30 ns after clk at the slow corners.
+
+The combs move only where the steps fall. The hold deck at tt gives a pole error of
+0.4605 % with them and 0.46065 % without (``signoff sim`` of ``hold`` and of a copy on a
+stimulus without combs, schematic). The clock generator, comparator and power-control
+decks at tt moved by less than 2 % (``gap_min_ns`` 4.6089 and 4.6074, the 50 uV decision
+0.977 and 0.998 ns).
+
+Stops met with the combs
+------------------------
+
+Each stop below was met in a copy of ``benches/cost.sp`` at tt, schematic, while the
+comb and the options were being chosen. The node named is the one found furthest past a
+rail at the last accepted point, read from a copy that saved every node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - options and comb
+     - circuit
+     - stop
+     - what moved
+   * - reltol 1e-3, no step limit, no comb
+     - first circuit
+     - 3.26 us
+     - not read
+   * - reltol 1e-3, no step limit, comb 0.25 ns to 5 ns and 2 ns to 25 ns
+     - static register bank
+     - 22.261 us, 11 ns after a clk rise
+     - ``ph2d`` falling through 0.66 V, the delay stack node ``xclk.dly2_s`` at -0.16 V
+   * - reltol 1e-3, no step limit, comb 0.1 ns to 3 ns and 0.5 ns to 25 ns
+     - static register bank
+     - 23.764 us, 13.5 ns after a clk fall
+     - the ``ph1d`` fall (not saved)
+
+The same copies with the first circuit ran all 40 us at 2.3 to 3.3 s of CPU a cycle,
+because its delayed edges came within 5 ns of clk. The static register bank and divider
+moved the delayed edges to 12 to 30 ns after clk, past those windows. With the sign-off
+options (gear, reltol 1e-4) and a 10 ns step limit, the 0.1 ns and 0.5 ns comb ran every
+whole-circuit deck that was tried to its end: ``cost``, ``agree`` at tt and ss_cold,
+``startup`` and ``active`` at tt. Those are the settings that the decks carry.
+
+Cost of the combs
+-----------------
+
+On the first circuit at tt the cost deck took 4.35 s of CPU a cycle without a comb and
+4.79 s with the 25 ns comb, at the sign-off options and a 10 ns step limit. At
+reltol 1e-3 without a step limit the comb took 3.34 s a cycle (1825 Newton iterations and
+554 timepoints), a sparser comb 2.26 s, and no comb 0.67 s until it stopped. About 90 %
+of the timepoints fall inside the comb windows, about four for each corner.
+

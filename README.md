@@ -17,7 +17,7 @@ has a 15.6 kHz band (OSR 32). It uses sg13_lv MOS and cap_cmim only.
             chop                                  y, y_b
   inp ─┬─▶[ stage1: C1 2Cu │ C2 6Cu │ C3 12Cu ]─v1─▶[ stage2 ]─v2─┬─▶[ comparator ]─▶ bitstream, chop
   inn ─┘   ota1, switches1, caps1   ▲            ota2, switches2 │   StrongARM, SR,
-                                    └──── Cg (13 fF) ◀───────────┘   register on clk rising
+                                    └──── Cg (13 fF) ◀───────────┘   register on ph2d rising
   refp, refn ─▶ DAC in both stages
   clk ─▶[ clockgen ]─ ph1 ph2 ph1d ph2d ph1d_b ph2d_b latch chop
   ibias ─▶[ bias ]─ vbp vbpc vbnc vbcm vsref
@@ -71,7 +71,8 @@ pytest and matplotlib.
 
 | command | what it does |
 |---|---|
-| `make run` | builds everything and runs the whole modulator at typical: the tone record (SNDR) and the half-scale DC input (demodulated mean and its error) |
+| `make run` | builds everything and runs the whole modulator at typical: the half-scale DC input (demodulated mean and its error) and the first 320 cycles of the -6 dBFS tone, whose demodulated bits it prints |
+| `make tone-record` | the full 2048-cycle tone record at typical (SNDR), outside CI |
 | `make test` | builds everything and runs the project's tests (`pytest`) |
 | `bash .ci/run` | what CI runs: installs, builds, tests, then `signoff run` on every configuration |
 
@@ -85,19 +86,21 @@ pytest and matplotlib.
 | refp, refn | in | 0.8 V and 0.4 V |
 | clk | in | 1 MHz, 50 % duty; high is phase 1 (sample), low is phase 2 (integrate) |
 | enable | in | high runs the modulator; low powers it down with both integrators at reset |
-| bitstream | out | y[n], 1 for positive, registered on the rising edge of clk at the end of phase 2 of cycle n, low until ready |
+| bitstream | out | y[n], 1 for positive, registered 16 to 30 ns after clk falls in cycle n (on `ph2d` rising), low until the first register edge after ready |
 | chop | out | the input polarity of cycle n (1 for crossed), registered with bitstream; d = (2y-1)(1-2chop) |
 | ready | out | bits are valid while high |
 
-The receiver samples bitstream and chop on a rising edge of clk, one cycle after they were
-registered.
+Both outputs come from static latches and change only at the register edge, so the
+receiver samples them on the next rising edge of clk with about 470 ns of setup and
+520 ns of hold.
 
 ## Operation
 
 After enable rises, the switched rail `vdd_sw` comes up and the power-good detector
 releases the sequencer. The sequencer releases the bias at cycle 2, holds both
-integrators at reset while the CMFB sense caps are precharged (`cmfb_init`), releases
-reset at cycle 7, discards 8 bits and raises ready at cycle 15. Any low on enable, however
+integrators at reset until cycle 7 while the CMFB loops settle the output common mode,
+discards 8 bits and raises ready at cycle 15. The comparator does not evaluate while
+reset is high, and the chop divider and the output latches are held cleared by it. Any low on enable, however
 short, clears the sequencer through the always-on gate `seq_rst_n` and the sequence
 starts again. In power-down the bias is clamped off, `ibias` is shunted, `vdd_sw` is
 pulled to `vss`, both integrators are shorted, and every PMOS gate of a switch on an
