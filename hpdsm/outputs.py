@@ -3,10 +3,6 @@
 The outputs deck writes outputs.txt with wrdata (wr_singlescale, wr_vecnames).
 """
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from . import measure
@@ -85,22 +81,3 @@ def receiver(record, vdd):
 
     return {"setup_ns": 1e9 * min(setup), "hold_ns": 1e9 * min(hold), "margin_ns": 1e9 * min(min(setup), min(hold)),
             "pattern_errors": errors, "bits_checked": len(taken)}
-
-
-def main(argv):
-    if argv:
-        print("usage: python3 -m hpdsm.outputs", file=sys.stderr)
-        return 2
-    folder, vdd = os.environ.get("SIGNOFF_DIR", "."), float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    try:
-        figures = receiver(read_record(Path(folder) / "outputs.txt", COLUMNS), vdd)
-    except measure.BadRecord as error:
-        print(f"error: outputs: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -171,7 +171,12 @@ def cost(folder, vdd):
     return figures
 
 
-BENCHES = {"agree": agree, "cost": cost, "tone": tone, "hold": hold, "hold_swing": hold_swing, "hold_full": hold_full,
+def outputs(folder, vdd):
+    from . import outputs as register
+    return register.receiver(read_record(Path(folder) / "outputs.txt", register.COLUMNS), vdd)
+
+
+BENCHES = {"agree": agree, "outputs": outputs, "cost": cost, "tone": tone, "hold": hold, "hold_swing": hold_swing, "hold_full": hold_full,
            "hold2": hold2, "gain": gain}
 
 

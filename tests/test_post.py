@@ -84,12 +84,16 @@ def test_agree_refuses_a_record_with_no_ready(tmp_path):
         post.agree(tmp_path, VDD)
 
 
-def test_agree_refuses_a_missing_or_garbled_record(tmp_path):
+@pytest.mark.parametrize("bench, name, garbled", [
+    ("agree", "bits.txt", "time clk bitstream chop ready\n0 0 0 0 x\n1e-6 0 0 0 0\n"),
+    ("hold", "hold.txt", "time held\n0 0.1\n1e-6 nan0\n"),
+])
+def test_post_refuses_a_missing_or_garbled_record(tmp_path, bench, name, garbled):
     with pytest.raises(measure.BadRecord):
-        post.agree(tmp_path, VDD)
-    (tmp_path / "bits.txt").write_text("time clk bitstream chop ready\n0 0 0 0 x\n1e-6 0 0 0 0\n")
+        post.BENCHES[bench](tmp_path, VDD)
+    (tmp_path / name).write_text(garbled)
     with pytest.raises(measure.BadRecord):
-        post.agree(tmp_path, VDD)
+        post.BENCHES[bench](tmp_path, VDD)
 
 
 def test_tone_of_a_modulated_record(tmp_path):
@@ -130,14 +134,6 @@ def test_hold_fits_the_pole(tmp_path):
 def test_hold_reads_a_pole_that_does_not_alternate(tmp_path):
     write_held(tmp_path, "hold.txt", decay(40, 5, 0.2, 0.9))
     assert post.hold(tmp_path, VDD)["pole_error_pct"] == pytest.approx(190.0, abs=1e-6)
-
-
-def test_hold_refuses_a_missing_or_garbled_record(tmp_path):
-    with pytest.raises(measure.BadRecord):
-        post.hold(tmp_path, VDD)
-    (tmp_path / "hold.txt").write_text("time held\n0 0.1\n1e-6 nan0\n")
-    with pytest.raises(measure.BadRecord):
-        post.hold(tmp_path, VDD)
 
 
 def test_hold_swing_fits_its_window(tmp_path):
