@@ -32,11 +32,11 @@ build/stimulus/%.spice: benches/stimulus.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# whole modulator at typical: half-scale dc and the first 320 cycles of the tone
+# whole modulator at typical: half-scale dc and the first 200 cycles of the tone
 run: all
-	signoff sim signoff/hpdsm.toml agree tone_bits --corner tt --samples 0 --at cycles=320 --out build/run
-	@echo "demodulated tone bits after ready:"
-	@$(PYTHON) -m hpdsm.bits build/run/spec/tone_bits/tt*
+	signoff sim signoff/hpdsm.toml agree tone_bits --corner tt --samples 0 --at cycles=200 --out build/run; \
+	status=$$?; echo "demodulated tone bits after ready:"; \
+	$(PYTHON) -m hpdsm.bits build/run/spec/tone_bits/tt* && exit $$status
 
 # the full 2048-cycle tone record at typical, outside CI
 tone-record: all

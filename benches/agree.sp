@@ -7,7 +7,7 @@ Whole modulator, half-scale DC input
 * Newton allows 100 uV on a node, which stalls the steps at clock edges less often than 1 uV
 .option vntol=1e-4
 
-.param cycles=320 vdc=0.1
+.param agree_cycles=320 vdc=0.1
 
 vinp inp_source 0 {0.6+vdc}
 rinp inp_source inp 1k
@@ -19,7 +19,7 @@ xload1 bitstream 0 cparasitic c=50f
 xload2 chop 0 cparasitic c=50f
 xload3 ready 0 cparasitic c=50f
 
-.tran 1u {cycles*1u} 0 10n
+.tran 1u {agree_cycles*1u} 0 10n
 
 .control
 save clk bitstream chop ready
