@@ -112,9 +112,19 @@ def pole_window(held, first, least, most=np.inf):
 
 
 def hold(folder, vdd):
-    """Pole error from the 20 held states after the input pulse of cycle 8 has been integrated."""
-    error, swing = pole_window(held_states(folder, "hold.txt"), 10, 0.02)
-    return {"pole_error_pct": error, "held_swing_v": swing}
+    """Pole error from the 20 held states after the input pulse of cycle 8 has been integrated.
+
+    A stage that runs to a rail keeps a window that hardly moves, so the record is refused only
+    when the window never leaves the state held in reset (cycle 5) by 0.02 V.
+    """
+    held = held_states(folder, "hold.txt")
+    window = held[10:10 + HOLD_CYCLES]
+    if window.size < HOLD_CYCLES:
+        raise measure.BadRecord(f"the record holds {window.size} held states from cycle 10, not {HOLD_CYCLES}")
+    reach = float(np.max(np.abs(window - held[5])))
+    if reach < 0.02:
+        raise measure.BadRecord(f"the held states from cycle 10 stay within {reach:.3f} V of the reset state")
+    return {"pole_error_pct": measure.pole_error_pct(window), "held_swing_v": float(np.ptp(window))}
 
 
 def hold_swing(folder, vdd):

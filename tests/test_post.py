@@ -127,13 +127,24 @@ def decay(cycles, start, amplitude, pole, offset=-0.067):
 
 
 def test_hold_fits_the_pole(tmp_path):
-    write_held(tmp_path, "hold.txt", decay(40, 5, 0.2, -0.99, offset=0.0))
+    write_held(tmp_path, "hold.txt", decay(40, 8, 0.2, -0.99, offset=0.0))
     assert post.hold(tmp_path, VDD)["pole_error_pct"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_hold_reads_a_pole_that_does_not_alternate(tmp_path):
-    write_held(tmp_path, "hold.txt", decay(40, 5, 0.2, 0.9))
+    write_held(tmp_path, "hold.txt", decay(40, 8, 0.2, 0.9))
     assert post.hold(tmp_path, VDD)["pole_error_pct"] == pytest.approx(190.0, abs=1e-6)
+
+
+def test_hold_reads_a_stage_that_runs_to_a_rail(tmp_path):
+    write_held(tmp_path, "hold.txt", decay(40, 7, 0.04, 0.9, offset=-1.0))
+    assert post.hold(tmp_path, VDD)["pole_error_pct"] == pytest.approx(190.0, abs=1e-6)
+
+
+def test_hold_refuses_a_window_that_never_left_reset(tmp_path):
+    write_held(tmp_path, "hold.txt", 0.01 + decay(40, 8, 0.005, -0.99, offset=0.0))
+    with pytest.raises(measure.BadRecord):
+        post.hold(tmp_path, VDD)
 
 
 def test_hold_swing_fits_its_window(tmp_path):
