@@ -9,7 +9,7 @@ schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/spice/%.spice,$(schematics))
 stimuli := $(patsubst %,build/stimulus/%.spice,whole powerdown startup outputs stage clockgen comparator powerctl)
 
-.PHONY: all netlists stimuli logic logic-bench test run tone-record clean
+.PHONY: all netlists stimuli logic logic-bench test run tone-record crossings clean
 
 all: netlists stimuli logic
 
@@ -41,6 +41,22 @@ run: all
 # the full 2048-cycle tone record at typical, outside CI
 tone-record: all
 	signoff sim signoff/hpdsm.toml tone_record --corner tt --samples 0 --out build/tone-record
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives,
+# outside CI; every run keeps its log, a failing one too (make -j5 crossings)
+crossing_benches := hold hold2 gain stability stage_cm_startup ota1_open ota2_open bias_op \
+  comparator_decision clockgen_phases powerctl_sequence outputs
+crossing_corners := ss_cold_high ff_hot_low ff_cold ss_hot_bcs ff_hot_wcs
+crossing_logs := $(foreach b,$(crossing_benches),$(foreach c,$(crossing_corners),build/crossings/$(b)/$(c).log))
+
+crossings: $(crossing_logs)
+	@grep -h "^row\|^error\|exit status" $(crossing_logs)
+
+build/crossings/%.log: | all
+	@mkdir -p $(dir $@)
+	signoff sim benches/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+	  --samples 0 --out build/crossings/$* > $@ 2>&1; status=$$?; \
+	  [ $$status -eq 0 ] || echo "exit status $$status: $*" >> $@
 
 clean:
 	rm -rf build

@@ -126,7 +126,7 @@ a clean-clone sign-off run.
        bistable on ``vdd_sw`` is cleared by ``reset`` through the rail ramp; no dynamic
        node is left
      - every whole-circuit deck runs to its end in CI at each of its corners; stops met
-       while working are recorded in ``doc/failures/whole-circuit-convergence.rst``
+       while working are recorded in the note "Whole-circuit transient convergence and cost"
    * - the whole circuit costs 3.3 to 3.9 s of CPU a cycle, so the 2048-cycle tone record
        needs about 2 h against the bench's 40 minutes
      - high
@@ -134,7 +134,7 @@ a clean-clone sign-off run.
        switches (10 fewer) pay for the static register bank and divider (22 more), 306 MOS
        in all; the record is run once outside CI by ``make tone-record``
      - ``cost`` bench figure and CI wall time in the README; the full record in
-       ``doc/attempts/tone-conversion.rst``
+       the attempts "Tone record in CI (tone_conversion)"
    * - the closed-loop step fit read a common-mode kick that decays without ringing as
        6.7 deg; the differential margin was 57.9 deg at ff_hot
      - medium

@@ -94,7 +94,7 @@ N 960 30 960 0 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 330 0 1 {name=MN3 l=6u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 960 330 870 330 {}
 C {lab_pin.sym} 870 330 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 960 450 0 0 {name=RN w=0.5u l=42u model=rppd body=vss spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rppd.sym} 960 450 0 0 {name=RN w=0.5u l=39u model=rppd body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 920 30 0 0 {name=l13 lab=vbp}
 N 960 60 960 240 {}
 N 960 240 960 300 {}
@@ -106,11 +106,12 @@ C {lab_pin.sym} 1170 240 0 1 {name=l14 lab=vbnc}
 N 960 240 1110 240 {}
 N 1110 240 1170 240 {}
 T {1 uA into vbnc
-tt: 1.14 uA, vbnc 0.44 V} 1020 -70 0 0 0.2 0.2 {}
+tt: vbnc 0.42 V} 1020 -70 0 0 0.2 0.2 {}
 T {vbnc diode, one nmos
 cascode finger 9u/6u} 1020 290 0 0 0.2 0.2 {}
-T {172 kohm at 1 uA puts the
-folding nodes near 0.2 V} 1140 410 0 0 0.2 0.2 {}
+T {39u: longer lifts vbnc at wcs and
+costs ota1 gain at ff hot, shorter
+starves the stage-2 sinks at ss hot bcs} 1140 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 30 0 0 {name=MP3 l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1280 30 1280 0 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 150 0 0 {name=MP3C l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}

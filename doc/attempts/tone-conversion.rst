@@ -43,7 +43,7 @@ Changed: ngspice lowers ``trtol`` from 7 to 1 for a whole circuit that holds an
 XSPICE device (the sequencer in Icarus); ``set xtrtol=7`` in the sign-off
 initialisation keeps the default. The MIM delay capacitors of the clock generator,
 whose series resistor stalled the time steps of the stage benches, were replaced by
-MOS gate capacitance (``doc/failures/clockgen-delay-mim.rst``).
+MOS gate capacitance (see the note on the MIM delay capacitors of the clock generator).
 
 Run: cost deck ``c_gear4`` under ``xtrtol=7``, then the full tone deck, before and
 after the clock generator change.

@@ -32,7 +32,7 @@ edge (5.26 us in the tone deck) and, with ``xmu=0.4``, at the enable edge. Gear 
 reltol 5e-4 or 1e-3 without a step limit stopped the same way (36.3 us and 1.03 us).
 Every whole-circuit deck now runs with the sign-off options, gear at reltol 1e-4,
 and a 10 ns step limit; that setting ran all 40 us of the cost deck and is the
-one the tone record runs with. The search is in ``doc/attempts/tone-conversion.rst``.
+one the tone record runs with. The search is in the attempts "Tone record in CI (tone_conversion)".
 
 Options tried before the cause was known
 ----------------------------------------

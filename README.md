@@ -71,8 +71,9 @@ pytest and matplotlib.
 
 | command | what it does |
 |---|---|
-| `make run` | builds everything and runs the whole modulator at typical: the half-scale DC input (demodulated mean and its error) and the first 320 cycles of the -6 dBFS tone, whose demodulated bits it prints |
+| `make run` | builds everything and runs the whole modulator at typical: the half-scale DC input (demodulated mean and its error) and the first 200 cycles of the -6 dBFS tone, whose demodulated bits it prints |
 | `make tone-record` | the full 2048-cycle tone record at typical (SNDR), outside CI |
+| `make -j5 crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI (`doc/crossings.rst`) |
 | `make test` | builds everything and runs the project's tests (`pytest`) |
 | `bash .ci/run` | what CI runs: installs, builds, tests, then `signoff run` on every configuration |
 
