@@ -54,11 +54,34 @@ clock generator change. After it, the stage benches ran at every corner, but the
 whole circuit still stopped now and then at a clock edge or at a ``ph1d`` or ``ph2d``
 edge (the cost deck at 39.25 us; the kit-cell version at 31.25 us).
 
+Attempt 4: the repaired circuit with breakpoint combs, full record outside CI
+----------------------------------------------------------------------------
+
+Changed: the repairs of the first circuit's review (registered outputs, static chop
+divider, no tie handed to a latch, every bistable on ``vdd_sw`` cleared through the
+rail ramp) and a breakpoint comb generated with the clock and enable sources (0.1 ns
+steps for 3 ns and 0.5 ns steps to 40 ns after each clock edge). 306 MOS.
+
+Run: ``make tone-record`` (``signoff sim`` of ``benches/tone.sp`` at tt, 2048 cycles
+after ready, schematic), started 2026-12-23 at 13:28 on a machine shared with the CI
+run and the crossings, and the cost bench at tt.
+
+Figure: the record ran to its end. SNDR 58.63 dB against the specification's 50 dB.
+11,239 s of user CPU for the whole make target (3 h 7 min) in 3 h 35 min of wall time. The cost bench gives
+5.8 s of CPU a cycle, about 3700 Newton iterations and 1250 timepoints a cycle.
+
+Analysis of the cost in CI: 3700 iterations a cycle x 306 MOS x about 5.1 us a PSP
+evaluation is 5.8 s a cycle, so about 2080 cycles need 3.3 hours of CPU on one thread,
+five times the bench's 40 minutes. About 90 % of the timepoints fall in the 50 ns after
+a clock edge, where the comb restarts the step at a tenth of its spacing at every
+breakpoint. A sparser comb ran at 2.26 s a cycle but stopped at 22.261 us on a ``ph2d``
+edge, so the record can meet its 40 minutes only with about a fifth of the iterations or
+devices a cycle.
+
 Where it stands
 ---------------
 
-At 4.0 s a cycle the record costs about 2.3 hours of CPU on one thread, against the
-bench's 40-minute limit in CI, and it is not yet robust against the stops above.
-The row stays open. Where the time goes: the PSP device load takes about 88 % of the
-CPU (about 1.2 to 1.7 ms an iteration for about 300 MOS), and the timepoints cluster
-in the 20 ns after each clock edge.
+The record meets the specification's 50 dB outside CI (attempt 4), and the CI run of
+the same bench is ended by its 40-minute time-out, so the row stays open with four
+recorded attempts. The PSP device load takes about 88 % of the CPU, and the timepoints
+cluster after each clock edge.

@@ -27,37 +27,60 @@ has a 15.6 kHz band (OSR 32). It uses sg13_lv MOS and cap_cmim only.
 ## Results
 
 Every figure below names the run that made it and whether it comes from the schematic
-(transistors with estimated wire loads) or the model. Nothing is drawn or extracted yet.
-Rows that are not met stand in `signoff/pending` with their reasons.
+(transistors with estimated wire loads and junction areas) or the model. Nothing is
+drawn or extracted in this tree yet, so every transistor figure is schematic. Rows that
+are not met stand in `signoff/pending` with their reasons and best figures.
 
-Runs named `signoff sim BENCH` were made with `signoff sim signoff/hpdsm.toml BENCH`
-on the netlists of this commit's schematics; the `signoff run` figures come from the
-last full run before the stage-1 switch and delay-capacitor changes, where noted.
+The `signoff run` figures come from `.ci/run` on a clean clone of this circuit on
+2026-12-23 (the run that ended SIGNOFF OPEN after 4788 s). The crossings are in `doc/crossings.rst`.
 
-| row | figure | limit | corners | run | source |
-|---|---|---|---|---|---|
-| pole_error | 0.32 to 0.50 % (worst ff_hot) | at most 1 % | all four | `signoff sim hold` | schematic |
-| pole_error_mismatch | 18 of 20 samples at tt, worst 0.39 %; samples 8 and 17 stopped | at most 1 % | tt, 20 samples | `signoff sim hold` | schematic |
-| ota1_gain | 63.2 dB (ss_hot), 60.1 dB (ff_hot); tt and ss_cold stopped | at least 55 dB | all four | `signoff sim gain` | schematic |
-| stability | 57.9 deg at ff_hot, 64.2 to 78.0 deg elsewhere | at least 60 deg | all four | `signoff sim stability` | schematic |
-| cm_stability | 51.7 to 61.0 deg; 6.7 deg at ss_hot is a misread of the fit | at least 45 deg | all four | `signoff sim stability` | schematic |
-| powerdown_current | 0.35 to 61.4 nA (worst ff_hot), `vdd_sw` within 4 uV of 0 V | at most 100 nA | all four | `signoff sim powerdown` | schematic |
-| pin_leakage | 2.56 nA (ff_hot) | at most 5 nA | all four | `signoff sim powerdown` | schematic |
-| comparator_slow_decision | 2.52 ns for 50 uV | at most 100 ns | ss_cold | `signoff run` | schematic |
-| logic rows | 0 failures, 0 unknown outputs, setup slack 798.9 ns, hold slack 0.092 ns, 0 route violations | as specified | none | `signoff run` | RTL and routed sequencer |
-| non-overlap gaps | at least 3.92 ns (ff_hot) | at least 3 ns (plan) | all four | `signoff sim clockgen_phases` | schematic |
-| sndr | 58.2 dB at -6 dBFS | at least 56 dB | ideal loop | `tests/test_model.py` | model |
-| tone_conversion, dc_conversion, active_current, startup rows | not measured: the whole-circuit decks stop with "Timestep too small" | | | see `signoff/pending` | schematic |
+| row | worst figure (range) | limit | corners | source |
+|---|---|---|---|---|
+| pole_error | 0.575 % at ff_hot (0.404 to 0.575) | at most 1 % | all four | schematic |
+| pole_error_mismatch | 0.542 % (0.353 to 0.542), 20 samples | at most 1 % | tt | schematic |
+| ota1_gain | 57.13 dB at ss_hot (57.13 to 62.47) | at least 55 dB | all four | schematic |
+| active_current | 60.16 uA | at most 80 uA | tt | schematic |
+| powerdown_current | 55.6 nA at ff_hot (0.40 to 55.6) | at most 100 nA | all four | schematic |
+| ready_time | 14.95 us (14.45 to 14.95) | at most 20 us | all four | schematic |
+| tail_settling | 0.339 % at ss_cold | at most 2 % | all four | schematic |
+| cm_startup | 11.6 mV at ff_hot | at most 25 mV | all four | schematic |
+| dc_conversion | 0.848 %FS at ff_hot (0.678 to 0.848) | at most 1 %FS | all four | schematic |
+| stability | 68.2 deg at ff_hot (68.2 to 83.6) | at least 60 deg | all four | schematic |
+| cm_stability | 87.4 deg at tt (87.4 to 88.1) | at least 45 deg | all four | schematic |
+| logic rows | 0 failures, 0 unknown outputs, setup slack 798.9 ns, hold slack 0.092 ns, 0 route violations | as specified | none | RTL and routed sequencer |
+| tone_conversion | not met in CI: the 40-minute time-out ends the 2048-cycle record; the full record by `make tone-record` gave 58.63 dB (schematic, 2026-12-23) | at least 50 dB | tt | schematic |
+| sndr | 58.2 dB at -6 dBFS, ideal loop (`tests/test_model.py`, 2^14 cycles) | at least 56 dB | model bench not built | model |
+| offset, model_agreement | not measured: the offset bench and the model with block parameters are not built | | | |
+| powerdown_stretch | 55.6 nA at ff_hot, missed | at most 20 nA | all four | schematic |
 
-The whole circuit costs about 4.0 s of CPU a cycle on one thread (80.2 s for cycles 20
-to 40 at tt, in a scratch copy of the tone deck of the same form as `benches/cost.sp`,
-before the delay-capacitor change; 4.25 s a cycle over the 19.25 cycles that
-`benches/cost.sp` ran after the first version of that change, with NMOS and PMOS gates,
-before it stopped), so the 2048-cycle tone record needs about 2.3 hours and does not
-fit the bench's 40-minute limit in CI. The last full `signoff run` took 59 minutes for
-its spec check on a shared machine. CI (`bash .ci/run`) on a clean clone took 980 s and
-ended SIGNOFF OPEN. It is short because the whole-circuit decks stop early (see
-`signoff/pending`).
+The project's own rows, from the same run:
+
+| row | worst figure | limit | source |
+|---|---|---|---|
+| pin_leakage | 2.56 nA at ff_hot | at most 5 nA | schematic |
+| comparator_slow_decision | 2.69 ns for 50 uV at ss_cold | at most 100 ns | schematic |
+| pole_error_swing, pole_error_full | 0.617 % and 0.688 % at ff_hot | at most 1 % | schematic |
+| pole_error_stage2 | 0.765 % at ff_hot | at most 1 % | schematic |
+| stage_settling | 258 ns at ss_hot | at most 450 ns | schematic |
+| stage_cm_startup | 8.16 mV at ff_hot | at most 25 mV | schematic |
+| register_after_decision | 15.0 ns at ff_hot | at least 5 ns | schematic |
+| output_margin, output_pattern | 466.5 ns at ss_hot, 0 errors | at least 200 ns, 0 | schematic |
+| restart_drop, restart_time | ready falls at every corner, 14.20 us | ready falls, at most 20 us | schematic |
+
+The planted fault `early_ready` is caught by the logic bench. The planted fault
+`c3_straight` is caught at ss_cold, ss_hot and ff_hot (pole error 182 to 194 %); at tt
+the planted circuit's hold run stops with "Timestep too small" after stage 1 has run to a
+rail, which `signoff/pending` lists.
+
+The whole circuit (306 MOS) costs about 5.8 s of CPU a cycle on one thread at tt, with
+about 3700 Newton iterations and 1250 timepoints a cycle (`signoff sim` of the cost bench,
+schematic); about 90 % of the timepoints fall in the 50 ns after a clock edge, where the breakpoint combs are.
+The 2048-cycle tone record therefore needs about 3.4 hours and runs outside CI
+(`make tone-record`), which took 3 h 35 min on a shared machine. CI (`bash .ci/run`) on a
+clean clone took 4788 s on 8 cores while one other simulation ran, so it misses the aim of
+about 60 minutes. Its spec check alone took 4648 s: the locked rows are started in their
+order, so the whole-circuit decks (start-up 23 to 26 minutes, half-scale DC about 33
+minutes each) hold the cores before the tone record's 40-minute time-out begins.
 
 ## Required tools and set-up
 
