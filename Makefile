@@ -32,11 +32,15 @@ build/stimulus/%.spice: benches/stimulus.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# whole modulator at typical: half-scale dc and the first 200 cycles of the tone
+# whole modulator at typical: half-scale dc and the first 200 cycles of the tone, side by side
 run: all
-	signoff sim signoff/hpdsm.toml agree tone_bits --corner tt --samples 0 --at cycles=200 --out build/run; \
-	status=$$?; echo "demodulated tone bits after ready:"; \
-	$(PYTHON) -m hpdsm.bits build/run/spec/tone_bits/tt* && exit $$status
+	@mkdir -p build/run
+	signoff sim signoff/hpdsm.toml agree --corner tt --samples 0 --out build/run/agree > build/run/agree.log 2>&1 & \
+	agree_pid=$$!; \
+	signoff sim signoff/hpdsm.toml tone_bits --corner tt --samples 0 --at cycles=200 --out build/run/tone; \
+	tone=$$?; wait $$agree_pid; agree=$$?; cat build/run/agree.log; \
+	echo "demodulated tone bits after ready:"; \
+	$(PYTHON) -m hpdsm.bits build/run/tone/spec/tone_bits/tt* && [ $$agree -eq 0 ] && [ $$tone -eq 0 ]
 
 # the full 2048-cycle tone record at typical, outside CI
 tone-record: all
