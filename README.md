@@ -94,7 +94,7 @@ pytest and matplotlib.
 
 | command | what it does |
 |---|---|
-| `make run` | builds everything and runs the whole modulator at typical: the half-scale DC input (demodulated mean and its error) and the first 200 cycles of the -6 dBFS tone, whose demodulated bits it prints |
+| `make run` | builds everything and runs the whole modulator at typical: the half-scale DC input (demodulated mean and its error) and the first 200 cycles of the -6 dBFS tone, whose demodulated bits it prints; it took 2012 s (34 minutes) on two cores on 2026-12-23 (dc_error_pct 0.715 %FS) and exits non-zero while the agree bench cannot print agreement_pct, which needs the model |
 | `make tone-record` | the full 2048-cycle tone record at typical (SNDR), outside CI |
 | `make -j5 crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI (`doc/crossings.rst`) |
 | `make test` | builds everything and runs the project's tests (`pytest`) |
