@@ -56,7 +56,8 @@ crossing_logs := $(foreach b,$(crossing_benches),$(foreach c,$(crossing_corners)
 crossings: $(crossing_logs)
 	@grep -h "^row\|^error\|exit status" $(crossing_logs)
 
-build/crossings/%.log: | all
+# a log is redone when a netlist, stimulus, deck or the corners change
+build/crossings/%.log: $(netlists) $(stimuli) $(wildcard benches/*.sp) benches/crossings.toml | all
 	@mkdir -p $(dir $@)
 	signoff sim benches/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
 	  --samples 0 --out build/crossings/$* > $@ 2>&1; status=$$?; \

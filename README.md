@@ -75,7 +75,7 @@ rail, which `signoff/pending` lists.
 The whole circuit (306 MOS) costs about 5.8 s of CPU a cycle on one thread at tt, with
 about 3700 Newton iterations and 1250 timepoints a cycle (`signoff sim` of the cost bench,
 schematic); about 90 % of the timepoints fall in the 50 ns after a clock edge, where the breakpoint combs are.
-The 2048-cycle tone record therefore needs about 3.4 hours and runs outside CI
+The 2048-cycle tone record therefore needs about 3.3 hours of CPU and runs outside CI
 (`make tone-record`), which took 3 h 35 min on a shared machine. CI (`bash .ci/run`) on a
 clean clone took 4788 s on 8 cores while one other simulation ran, so it misses the aim of
 about 60 minutes. Its spec check alone took 4648 s: the locked rows are started in their
