@@ -9,9 +9,9 @@ schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/spice/%.spice,$(schematics))
 stimuli := $(patsubst %,build/stimulus/%.spice,whole powerdown startup outputs stage clockgen comparator powerctl)
 
-.PHONY: all netlists stimuli logic logic-bench test run tone-record crossings clean
+.PHONY: all netlists stimuli logic logic-bench layout test run tone-record crossings clean
 
-all: netlists stimuli logic
+all: netlists stimuli logic layout
 
 -include rtl/logic.mk
 
@@ -23,6 +23,27 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/spice --netlist_filename $*.spice $<
 	@test -s $@
+
+# first stage drawn in Magic, extracted flat with its wiring capacitance
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+drawn := ota1 switches1 caps1
+layouts := $(patsubst %,build/layout/%.gds,$(drawn))
+extracted := $(patsubst %,build/pex/%.spice,$(drawn))
+
+layout: $(extracted)
+
+$(layouts) &: $(filter-out layout/extract.tcl,$(wildcard layout/*.tcl))
+	@mkdir -p build/layout
+	$(MAGIC) layout/stage1.tcl > build/layout/draw.log 2>&1 || (tail -20 build/layout/draw.log; exit 1)
+	@for gds in $(layouts); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
+
+build/layout/%/flat.spice: build/layout/%.gds layout/extract.tcl
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && CELL=$* $(MAGIC) ../../../layout/extract.tcl > extract.log 2>&1 || (tail -20 extract.log; exit 1)
+	mv build/layout/$*/$*.flat.spice $@
+
+build/pex/%.spice: build/layout/%/flat.spice build/spice/%.spice layout/netlist.py
+	$(PYTHON) layout/netlist.py build/spice/$*.spice $< $@
 
 stimuli: $(stimuli)
 
