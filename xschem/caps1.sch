@@ -190,22 +190,14 @@ N 3000 -220 2920 -220 {}
 N 2920 -220 2920 150 {}
 N -60 150 120 150 {}
 N -60 -420 0 -420 {}
-N -30 -420 -30 -450 {}
 N 1000 -220 1180 -220 {}
-N 1090 -220 1090 -250 {}
 N 1000 -420 1180 -420 {}
-N 1090 -420 1090 -450 {}
 N 2720 -420 2900 -420 {}
-N 2810 -420 2810 -450 {}
 N 3000 -420 3100 -420 {}
 N -60 420 0 420 {}
-N -30 420 -30 450 {}
 N 1000 220 1180 220 {}
-N 1090 220 1090 250 {}
 N 1000 420 1180 420 {}
-N 1090 420 1090 450 {}
 N 2720 420 2900 420 {}
-N 2810 420 2810 450 {}
 N 3000 420 3100 420 {}
 T {ports} -470 -220 0 0 0.4 0.4 {}
 T {c3p_s, c3n_s, cgp_s and cgn_s connect nothing:} -470 200 0 0 0.2 0.2 {}
@@ -220,7 +212,6 @@ T {C1 = 2 Cu} -50 -640 0 0 0.4 0.4 {}
 T {C2 = 6 Cu} 350 -640 0 0 0.4 0.4 {}
 T {C3 = 12 Cu, crossed} 1350 -640 0 0 0.4 0.4 {}
 T {Cg = 0.0064 C2} 2950 -640 0 0 0.4 0.4 {}
-T {wire loads: estimated routes} -100 -780 0 0 0.2 0.2 {}
 T {C1p_0, C1p_1 and C1n_0, C1n_1, 15.2u square} -50 -600 0 0 0.2 0.2 {}
 T {Cu 350 fF: kT/C and C3/C2 matching} -50 -578 0 0 0.2 0.2 {}
 T {C2p_0 to C2p_5 and C2n_0 to C2n_5, 15.2u square} 350 -600 0 0 0.2 0.2 {}
@@ -275,36 +266,20 @@ T {c1p_s: 0.28 V / 0.31 V} 150 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 150 0 0 {name=l2 sig_type=std_logic lab=c1n_s}
 T {c1n_s: 0.28 V / 0.31 V} 150 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 -420 0 0 {name=l3 sig_type=std_logic lab=c1p_i}
-C {sg13g2_pr/cap_cpara.sym} -30 -480 2 0 {name=Cw_c1p_i model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -30 -510 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {0.60 V / 0.80 V (y high)} -40 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 -220 0 1 {name=l5 sig_type=std_logic lab=sum_p}
-C {sg13g2_pr/cap_cpara.sym} 1090 -280 2 0 {name=Cw_sum_p model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1090 -310 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 -420 0 1 {name=l7 sig_type=std_logic lab=outp}
-C {sg13g2_pr/cap_cpara.sym} 1090 -480 2 0 {name=Cw_outp model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1090 -510 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {outp: 0.41 to 0.61 V held, 0.50 V common mode} 420 -480 0 0 0.2 0.2 {}
 T {sum_p: 0.31 V} 1020 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2900 -420 0 1 {name=l9 sig_type=std_logic lab=c3p_o}
-C {sg13g2_pr/cap_cpara.sym} 2810 -480 2 0 {name=Cw_c3p_o model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2810 -510 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {c3p_o: follows outp / 0.53 V} 1420 -480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3100 -420 0 1 {name=l11 sig_type=std_logic lab=cgp_o}
 C {lab_pin.sym} -60 420 0 0 {name=l12 sig_type=std_logic lab=c1n_i}
-C {sg13g2_pr/cap_cpara.sym} -30 480 0 0 {name=Cw_c1n_i model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -30 510 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {0.60 V / 0.40 V (y high)} -40 378 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 220 0 1 {name=l14 sig_type=std_logic lab=sum_n}
-C {sg13g2_pr/cap_cpara.sym} 1090 280 0 0 {name=Cw_sum_n model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1090 310 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 420 0 1 {name=l16 sig_type=std_logic lab=outn}
-C {sg13g2_pr/cap_cpara.sym} 1090 480 0 0 {name=Cw_outn model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1090 510 0 1 {name=l17 sig_type=std_logic lab=vss}
 T {outn: 0.41 to 0.61 V held, 0.50 V common mode} 420 460 0 0 0.2 0.2 {}
 T {sum_n: 0.31 V} 1020 178 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2900 420 0 1 {name=l18 sig_type=std_logic lab=c3n_o}
-C {sg13g2_pr/cap_cpara.sym} 2810 480 0 0 {name=Cw_c3n_o model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2810 510 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {c3n_o: follows outn / 0.53 V} 1420 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3100 420 0 1 {name=l20 sig_type=std_logic lab=cgn_o}
