@@ -14,12 +14,13 @@ drc off
 snap internal
 cd $out_dir
 
+# a view saved by an earlier run would come back with its generated devices missing
 foreach cell $cells {
+    file delete -force $cell.mag
     source [file join $layout_dir $cell.tcl]
     load $cell -silent
     draw_$cell
     select top cell
-    save $cell
     gds write $cell.gds
 }
 quit -noprompt

@@ -19,6 +19,5 @@ to the stale contents instead of starting from an empty cell.
 Fix
 ---
 
-Delete the saved view (``build/layout/caps1.mag``) before each run. A lasting
-fix belongs in the frame: delete the saved view of each cell before loading it,
-or save the generated cells as well. The same applies to ota1 and switches1.
+The frame deletes each cell's saved view before it loads the cell, and saves no
+view of its own, so every run starts from an empty cell and writes only the GDS.
