@@ -215,17 +215,17 @@ def convert(schematic_text, extracted_text):
     def net(drawn_net):
         return names.get(drawn_net, f"layout_{drawn_net}")
 
+    drawn_name = {schematic_net: drawn_net for drawn_net, schematic_net in names.items()}
     lines = [f".subckt {name} {' '.join(ports)}"]
-    for group, candidate, nets in pairs:
-        nets = " ".join(net(n) for n in nets)
-        flipped = candidate["kind"] in MOS and nets.split()[0] != net(candidate["nets"][0])
+    for group, candidate, _ in pairs:
         for part in group["parts"]:
             p = part["params"]
+            nets = " ".join(part["nets"])
             if candidate["kind"] in CAPS:
                 lines.append(f"{part['name']} {nets} {candidate['kind']} w={micro(p['w'])} l={micro(p['l'])}")
                 continue
             share = p["w"] * p["m"] / group["w"]
-            drain, source = ("s", "d") if flipped else ("d", "s")
+            drain, source = ("d", "s") if drawn_name[part["nets"][0]] == candidate["nets"][0] else ("s", "d")
             lines.append(f"{part['name']} {nets} {candidate['kind']} w={micro(p['w'] * p['m'])} l={micro(p['l'])} "
                          f"ng={round(p['ng'] * p['m'])} ad={pico(candidate['a' + drain] * share)} "
                          f"as={pico(candidate['a' + source] * share)} pd={micro(candidate['p' + drain] * share)} "

@@ -34,9 +34,12 @@ def test_fingers_join_with_their_areas_on_the_right_side():
     assert params(words) == {"w": "4u", "l": "0.5u", "ng": "2", "ad": "0.4p", "as": "0.8p", "pd": "2.4u", "ps": "5.6u"}
 
 
-def test_flipped_load_keeps_schematic_drain():
+def test_schematic_terminal_order_and_areas_follow_it():
     _, devices = converted()
-    assert devices["XML2"][:4] == ["outp", "outn", "vss", "vss"]
+    words = devices["XML2"]
+    assert words[:4] == ["vss", "outn", "outp", "vss"]
+    assert params(words)["ad"] == "0.1p" and params(words)["as"] == "0.3p"
+    assert params(words)["pd"] == "1.2u" and params(words)["ps"] == "1.6u"
 
 
 def test_inner_net_takes_schematic_name():
@@ -66,7 +69,7 @@ def test_width_off_by_two_fails():
 
 def test_swapped_gate_fails():
     with pytest.raises(netlist.BadNetlist):
-        converted(EXTRACTED.replace("X7 vss outn outp", "X7 vss outp outn"))
+        converted(EXTRACTED.replace("X7 outp outn vss", "X7 outp vss outn"))
 
 
 def test_missing_device_fails():
