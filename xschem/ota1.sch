@@ -45,8 +45,6 @@ C {lab_pin.sym} -560 420 0 0 {name=l6 lab=vbcm}
 C {lab_pin.sym} -370 420 0 0 {name=l7 lab=cmfb}
 N -740 180 -660 180 {lab=outn}
 N -660 180 -520 180 {lab=outn}
-C {sg13g2_pr/cap_cpara.sym} -660 210 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
-N -660 240 -660 600 {}
 C {lab_pin.sym} -740 180 0 0 {name=l8 lab=outn}
 C {sg13g2_pr/sg13_lv_pmos.sym} -110 210 0 0 {name=M1 l=0.5u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -90 210 -90 180 {}
@@ -87,8 +85,6 @@ C {lab_pin.sym} 560 420 0 1 {name=l15 lab=vbcm}
 C {lab_pin.sym} 370 420 0 1 {name=l16 lab=cmfb}
 N 520 180 660 180 {lab=outp}
 N 660 180 740 180 {lab=outp}
-C {sg13g2_pr/cap_cpara.sym} 660 210 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
-N 660 240 660 600 {}
 C {lab_pin.sym} 740 180 0 1 {name=l17 lab=outp}
 T {estimated output wiring} 680 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 110 210 0 1 {name=M2 l=0.5u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
