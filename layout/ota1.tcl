@@ -86,11 +86,21 @@ proc gates_to_bar {cx cy w l nf fingers side bar} {
     }
 }
 
+# a gate contact left open is too small for metal1 alone; widen it outward
+proc widen_pads {cx cy w l nf fingers side} {
+    set pad [expr {$cy + $side * ($w / 2.0 + 0.22)}]
+    foreach k $fingers {
+        set x [gate_x $cx $l $nf $k]
+        rect m1 [expr {$x - $l / 2.0 + 0.02}] [expr {$pad - $side * 0.08}] \
+            [expr {$x + $l / 2.0 - 0.02}] [expr {$pad + $side * 0.14}]
+    }
+}
+
 # dummy of one finger: gate contact joined to its outer strip
 proc tie_dummy {cx cy w l side} {
     set x [expr {$cx + $side * ($l + 0.38) / 2.0}]
     set inner [expr {$x - $side * 0.3}]
-    rect m1 $inner [expr {$cy + $w / 2.0 - 0.15}] [expr {$x + $side * 0.13}] [expr {$cy + $w / 2.0 + 0.30}]
+    rect m1 $inner [expr {$cy + $w / 2.0 - 0.5}] [expr {$x + $side * 0.13}] [expr {$cy + $w / 2.0 + 0.30}]
 }
 
 proc series {from to} {
@@ -110,11 +120,12 @@ proc place_switch {name type xs ys w l gate left right} {
     foreach side {-1 1} net [list $left $right] {
         set strip [expr {$xs + $side * $half}]
         set x [expr {$strip + $side * 0.45}]
-        rect m1 $x [expr {$ys - 0.08}] $strip [expr {$ys + 0.08}]
+        rect m1 $x [expr {$ys - 0.15}] $strip [expr {$ys + 0.15}]
         via 1 [expr {$x - 0.1}] [expr {$ys - 0.1}] [expr {$x + 0.1}] [expr {$ys + 0.1}]
         rect m2 [expr {$x - 0.13}] $ys [expr {$x + 0.13}] [expr {$track($net) - 0.15}]
         via 2 [expr {$x - 0.1}] [expr {$track($net) - 0.1}] [expr {$x + 0.1}] [expr {$track($net) + 0.1}]
     }
+    rect m1 [expr {$xs - 0.13}] [expr {$ys - $w / 2.0 - 0.5}] [expr {$xs + 0.13}] [expr {$ys - $w / 2.0 - 0.14}]
     set pad [expr {$ys + $w / 2.0 + 0.22}]
     set y [expr {$pad + 0.5}]
     rect m1 [expr {$xs - 0.13}] $pad [expr {$xs + 0.13}] $y
@@ -190,9 +201,11 @@ proc draw_ota1 {} {
 
     # bias_en_b from the tail switch gate down to its track
     rect m1 12.14 [expr {$yc - 0.13}] 12.9 [expr {$yc + 0.13}]
+    rect m1 -12.9 [expr {$yc - 0.13}] -12.14 [expr {$yc + 0.13}]
     stack 12.75 $yc 1 4
 
     # input pair, two rows common centroid, one dummy at each end
+    # the pair sits in the tail's well, so its dummies tie to the tail node, not to vdd
     set y1 [expr {$yc - 9.85}]
     set y2 [expr {$y1 - 8.2}]
     set rows [list $y1 {A B B A A B B A A B} $y2 {B A A B B A A B B A}]
@@ -209,6 +222,10 @@ proc draw_ota1 {} {
         }
         gates_to_bar 0 $y 6 0.5 10 $a 1 [expr {$y + 3.75}]
         gates_to_bar 0 $y 6 0.5 10 $b -1 [expr {$y - 3.75}]
+        widen_pads 0 $y 6 0.5 10 $a -1
+        widen_pads 0 $y 6 0.5 10 $b 1
+        widen_pads -5.64 $y 6 0.5 1 0 -1
+        widen_pads 5.64 $y 6 0.5 1 0 -1
         rect m1 -7.45 [expr {$y + 3.55}] [expr {[gate_x 0 0.5 10 [lindex $a end]] + 0.25}] [expr {$y + 3.95}]
         rect m1 [expr {[gate_x 0 0.5 10 [lindex $b 0]] - 0.25}] [expr {$y - 3.95}] 7.45 [expr {$y - 3.55}]
         via 1 -7.3 [expr {$y + 3.65}] -7.1 [expr {$y + 3.85}]
