@@ -137,12 +137,6 @@ proc place_switch {name type xs ys w l gate left right} {
 proc draw_ota1 {} {
     global track
 
-    # a rerun loads the saved cell, whose generated subcells were never saved
-    select top cell
-    box values -1000um -1000um 1000um 1000um
-    select area
-    delete
-    select clear
     set edge 41.6
 
     # pmos loads and tail

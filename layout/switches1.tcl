@@ -229,16 +229,6 @@ proc draw_switches1 {} {
         array unset labelled
     }
 
-    # a rerun loads the last saved cell, whose devices were never saved; start empty
-    set stale [cellname list children switches1]
-    box values -1000um -1000um 1000um 1000um
-    select area
-    delete
-    select clear
-    foreach def $stale {
-        cellname delete $def
-    }
-
     # rows and channels, bottom up; taps sit 0.3 um clear of the tallest device of each row
     set y(driver_ngate) [expr {[switches1::channel C0 0.8 {chop chop_b y y_b}] + 0.5}]
     set y(driver_stripes) [expr {$y(driver_ngate) + 0.5}]
