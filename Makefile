@@ -9,7 +9,7 @@ schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/spice/%.spice,$(schematics))
 stimuli := $(patsubst %,build/stimulus/%.spice,whole powerdown startup outputs stage clockgen comparator powerctl)
 
-.PHONY: all netlists stimuli logic logic-bench layout test run tone-record crossings clean
+.PHONY: all netlists stimuli logic logic-bench layout gds test run tone-record crossings clean
 
 all: netlists stimuli logic layout
 
@@ -31,6 +31,8 @@ layouts := $(patsubst %,build/layout/%.gds,$(drawn))
 extracted := $(patsubst %,build/pex/%.spice,$(drawn))
 
 layout: $(extracted)
+
+gds: $(layouts)
 
 $(layouts) &: $(filter-out layout/extract.tcl,$(wildcard layout/*.tcl))
 	@mkdir -p build/layout
