@@ -9,7 +9,7 @@ schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/spice/%.spice,$(schematics))
 stimuli := $(patsubst %,build/stimulus/%.spice,whole powerdown startup outputs stage clockgen comparator powerctl)
 
-.PHONY: all netlists stimuli logic logic-bench layout gds test run tone-record crossings clean
+.PHONY: all netlists stimuli logic logic-bench layout gds plots test run tone-record crossings clean
 
 all: netlists stimuli logic layout
 
@@ -33,6 +33,13 @@ extracted := $(patsubst %,build/pex/%.spice,$(drawn))
 layout: $(extracted)
 
 gds: $(layouts)
+
+# committed picture of the drawn stage, written by the kit's KLayout Python
+PYTHON_EXE ?= python3
+plots: doc/stage1-layout.png
+
+doc/stage1-layout.png: $(layouts) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $@ $(layouts)
 
 $(layouts) &: $(filter-out layout/extract.tcl,$(wildcard layout/*.tcl))
 	@mkdir -p build/layout

@@ -1,0 +1,90 @@
+Stage 1 layout
+==============
+
+The first stage (ota1, switches1 and caps1) is drawn by Magic Tcl scripts with the
+kit's device generators. ``layout/stage1.tcl`` sources one script a cell
+(``layout/ota1.tcl``, ``layout/switches1.tcl``, ``layout/caps1.tcl``), draws each into
+an empty cell and writes ``build/layout/CELL.gds``. ``make layout`` draws the three
+cells, extracts them and writes the netlists that every bench simulates.
+
+.. image:: stage1-layout.png
+
+The picture shows ota1, switches1 and caps1 from left to right at one scale. It is
+written by ``layout/plot.py`` from the GDS of ``make layout``.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - contents
+   * - ota1
+     - 83.2 x 149.1
+     - PMOS loads, cascodes and tail in one n-well under the vdd rail; the input pair in
+       two rows of ten fingers (ABBAABBAAB over BAABBAABBA) with a dummy at each row end,
+       in its own n-well on the tail node; the NMOS cascodes; the folding sinks and CMFB
+       devices in six rows of six fingers, point-symmetric, with a dummy at each row end;
+       the CMFB switches in one row; the six CMFB caps along the bottom edge
+   * - switches1
+     - 32.3 x 44.3
+     - nine switch columns a side, the n side mirrored about the centre line, each
+       transmission gate one column with its NMOS under its PMOS; the summing-node
+       switches outermost; the gate drivers for str, crs, dy, dny and chop_b in a strip
+       on the clock edge; plates on the top edge, clocks and controls on the bottom edge
+   * - caps1
+     - 226.4 x 101.4
+     - one array of 4 x 10 units of 15.2 um at a 17.0 um pitch inside a ring of 32
+       dummy units; the two Cg units outside the ring at the top corners
+
+The caps1 array, rows from the bottom, p and n halves either side of the centre line:
+
+.. code-block:: text
+
+   row 3  C3n C3p C2n C3p C3n | C3p C3n C2p C3n C3p
+   row 2  C3p C2n C3p C2n C1p | C1n C2p C3n C2p C3n
+   row 1  C3n C2p C3n C2p C1n | C1p C2n C3p C2n C3p
+   row 0  C3p C3n C2p C3n C3p | C3n C3p C2n C3p C3n
+
+Every group of each half is point-symmetric about the array centre, so its centroid is
+there, and C2 sits among the C3 units so that their ratio tracks. The top plates (the
+summing nodes sum_p and sum_n, and the C1 sampling nodes c1p_s and c1n_s) run on
+TopMetal2 along the rows over the plates; the driven bottom plates run on Metal4 down the
+columns under them. The two groups cross only between units, at right angles.
+
+Ports are labelled on metal in each top cell with the schematic's names. ota1 also
+labels its CMFB gate net ``cmfb``, which the stability bench drives at DC.
+
+Checks
+------
+
+``signoff run signoff/stage1.toml`` runs the kit's KLayout DRC, Magic's extraction with
+netgen LVS against the schematic netlists, and the stage's pole-error row. The drawn
+cells have lost the estimated wire loads that their schematics carried.
+
+Extraction
+----------
+
+``layout/extract.tcl`` flattens each cell, extracts it with capacitance only (coupling
+capacitances from 0.01 fF) and writes Magic's SPICE netlist with every finger as a
+device. ``layout/netlist.py`` then joins parallel fingers into one device with their
+total width, finger count and diffusion areas, drops dummies whose terminals all sit on
+one net, and gives each device and inner net its schematic name by matching the
+devices outward from the ports. The result (``build/pex/CELL.spice``) has the schematic's
+subcircuit name, port order and MOS count, so the whole circuit costs no more
+transistors than the schematic and the benches probe the extracted cells as they probe
+the schematics (``@n.xs1.xota.xmt.nsg13_lv_pmos[ids]``, ``xs1.xota.cmfb``,
+``xs1.xcap.xc2p_0.1``). A device left unmatched on either side, a size that differs by
+more than 1 % or a missing port stops the build.
+
+``signoff/hpdsm.toml`` and ``signoff/stage1.toml`` name these netlists as the extracted
+views of the three cells, so every bench that holds stage 1 simulates the extracted stage.
+
+Planted fault
+-------------
+
+``tests/faults/c3_straight_drawn.patch`` gives the C3 units of the array the top-plate
+track of their own half instead of the crossed one, as a slip in the table of plate nets
+would. LVS of caps1 reports the two C3 groups wired differently from the schematic.
