@@ -101,14 +101,20 @@ def held_states(folder, name):
 
 
 def pole_window(held, first, least, most=np.inf):
-    """Pole error and swing of the 20 held states from cycle first, whose swing must lie within least and most volts."""
+    """Pole error and swing of the 20 held states from cycle first.
+
+    A resonating stage (held states that alternate, so a pole error under 100 %) must swing
+    within least and most volts. A stage whose states do not alternate, as one that runs to a
+    rail, gives its pole error at whatever swing it has.
+    """
     window = held[first:first + HOLD_CYCLES]
     if window.size < HOLD_CYCLES:
         raise measure.BadRecord(f"the record holds {window.size} held states from cycle {first}, not {HOLD_CYCLES}")
     swing = float(np.ptp(window))
-    if not least <= swing <= most:
+    error = measure.pole_error_pct(window)
+    if error < 100 and not least <= swing <= most:
         raise measure.BadRecord(f"the held states from cycle {first} swing {swing:.3f} V, outside {least} to {most} V")
-    return measure.pole_error_pct(window), swing
+    return error, swing
 
 
 def hold(folder, vdd):

@@ -151,18 +151,14 @@ proc switches1::switch_column {x nmos pmos inner outer} {
     variable points
     set spans {}
     set shift 0.42
-    if {$nmos ne ""} {
-        lassign $nmos name w l gate
-        lassign [mos $name nmos $w $l $x $y(switch_ngate)] low high gate_y
+    foreach {device type gate_row track} [list $nmos nmos switch_ngate C1s $pmos pmos switch_pgate C3] {
+        if {$device eq ""} {
+            continue
+        }
+        lassign $device name w l gate
+        lassign [mos $name $type $w $l $x $y($gate_row)] low high gate_y
         lappend spans $low $high
-        drop C1s $gate $x $gate_y
-        set shift [expr {max($shift, [offset $l])}]
-    }
-    if {$pmos ne ""} {
-        lassign $pmos name w l gate
-        lassign [mos $name pmos $w $l $x $y(switch_pgate)] low high gate_y
-        lappend spans $low $high
-        drop C3 $gate $x $gate_y
+        drop $track $gate $x $gate_y
         set shift [expr {max($shift, [offset $l])}]
     }
 

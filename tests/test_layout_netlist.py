@@ -62,30 +62,20 @@ def test_parasitics_reach_substrate_as_vss():
     assert values[("inp", "layout_c0_C1")] == "0.02f"
 
 
-def test_width_off_by_two_fails():
-    with pytest.raises(netlist.BadNetlist, match="XMT"):
-        converted(EXTRACTED.replace("w=8u l=1u m=1 ng=4", "w=4u l=1u m=1 ng=4"))
+BROKEN = [
+    ("w=8u l=1u m=1 ng=4", "w=4u l=1u m=1 ng=4", "XMT"),
+    ("X7 outp outn vss", "X7 outp vss outn", "no unique drawn match|no drawn device"),
+    ("X9 outp outn cap_cmim l=5u w=5u\n", "", "XC2"),
+    ("C0 outp", "X11 outp outn cap_cmim l=5u w=5u\nC0 outp", "not in the schematic"),
+    ("pair_flat bias inp", "pair_flat inp", "bias"),
+]
 
 
-def test_swapped_gate_fails():
-    with pytest.raises(netlist.BadNetlist):
-        converted(EXTRACTED.replace("X7 outp outn vss", "X7 outp vss outn"))
-
-
-def test_missing_device_fails():
-    text = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith("X9 "))
-    with pytest.raises(netlist.BadNetlist, match="XC2"):
-        converted(text)
-
-
-def test_extra_device_fails():
-    with pytest.raises(netlist.BadNetlist, match="not in the schematic"):
-        converted(EXTRACTED.replace("C0 outp", "X11 outp outn cap_cmim l=5u w=5u\nC0 outp"))
-
-
-def test_missing_port_fails():
-    with pytest.raises(netlist.BadNetlist, match="bias"):
-        converted(EXTRACTED.replace("pair_flat bias inp", "pair_flat inp"))
+@pytest.mark.parametrize("old, new, message", BROKEN)
+def test_layout_that_differs_fails(old, new, message):
+    assert old in EXTRACTED
+    with pytest.raises(netlist.BadNetlist, match=message):
+        converted(EXTRACTED.replace(old, new))
 
 
 def test_garbled_card_fails():

@@ -197,6 +197,16 @@ def test_hold2_refuses_a_kick_that_shrank_the_swing(tmp_path):
         post.hold2(tmp_path, VDD)
 
 
+def test_hold2_reads_a_railed_stage_at_any_swing(tmp_path):
+    write_held(tmp_path, "hold2.txt", decay(36, 11, 0.02, 0.95, offset=1.1))
+    figures = post.hold2(tmp_path, VDD)
+    assert figures["pole_error_pct"] == pytest.approx(195.0, abs=1e-6)
+    assert figures["held_swing_v"] < 0.535
+    write_held(tmp_path, "hold2.txt", np.full(36, 0.3))
+    with pytest.raises(measure.BadRecord):
+        post.hold2(tmp_path, VDD)
+
+
 def test_gain_from_two_levels(tmp_path):
     cycles = np.arange(120)
     out = 0.5 * np.sin(2 * np.pi * cycles / 120)
