@@ -4,7 +4,7 @@ First stage held-state response at full scale, loaded by stage 2
 .include ../spice/stage2.spice
 .include macro_sources.spice
 .include ../build/stimulus/stage.spice
-.param vfull=0.2 vtrim=0.12
+.param vfull=0.2 vtrim=0.135
 
 * a full-scale input for cycles 8 and 9 and a smaller one in cycle 10 bring the alternation
 * to two full scales, shorted input otherwise, and the step between them falls in phase 2

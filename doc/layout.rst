@@ -82,9 +82,16 @@ more than 1 % or a missing port stops the build.
 ``signoff/hpdsm.toml`` and ``signoff/stage1.toml`` name these netlists as the extracted
 views of the three cells, so every bench that holds stage 1 simulates the extracted stage.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 ``tests/faults/c3_straight_drawn.patch`` gives the C3 units of the array the top-plate
 track of their own half instead of the crossed one, as a slip in the table of plate nets
 would. LVS of caps1 reports the two C3 groups wired differently from the schematic.
+
+The schematic fault ``c3_straight`` wires stage 2's C3 straight
+(``tests/faults/c3_straight.patch``). It was planted in stage 1's schematic while stage 1
+was simulated from its schematic; once the benches simulate the extracted stage, a patch
+to that schematic no longer reaches the simulation, so the fault moved to stage 2, whose
+pole error it turns into 181 to 192 % at the four corners (``signoff sim`` of hold2 on a
+patched copy, schematic of stage 2).

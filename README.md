@@ -88,7 +88,7 @@ The sign-off command `signoff` is required: `signoff run signoff/hpdsm.toml` jud
 project against the specification's limits, and only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is an open item in `signoff/pending`.
 The other tools are ngspice 45 (with the XSPICE d_cosim model and Icarus's ivlng
-library), xschem, yosys with read_slang, Icarus Verilog, OpenROAD with its flow scripts
+library), xschem, Magic, KLayout, yosys with read_slang, Icarus Verilog, OpenROAD with its flow scripts
 (`$FLOW_HOME`), the IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy,
 pytest and matplotlib.
 
@@ -97,6 +97,8 @@ pytest and matplotlib.
 | `make run` | builds everything and runs the whole modulator at typical: the half-scale DC input (demodulated mean and its error) and the first 200 cycles of the -6 dBFS tone, whose demodulated bits it prints; it took 2012 s (34 minutes) on two cores on 2026-12-23 (dc_error_pct 0.715 %FS) and exits non-zero while the agree bench cannot print agreement_pct, which needs the model |
 | `make tone-record` | the full 2048-cycle tone record at typical (SNDR), outside CI |
 | `make -j5 crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI (`doc/crossings.rst`) |
+| `make layout` | draws stage 1 (ota1, switches1, caps1), extracts it and writes the netlists that the benches simulate; part of `make` |
+| `make plots` | redraws `doc/stage1-layout.png` from the layout with KLayout's Python (`PYTHON_EXE`) |
 | `make test` | builds everything and runs the project's tests (`pytest`) |
 | `bash .ci/run` | what CI runs: installs, builds, tests, then `signoff run` on every configuration |
 
@@ -135,6 +137,7 @@ input or reference pin is high, so the sources see no DC path.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells (ota1, ota2, bias, powerctl, clockgen, comparator, switches1, caps1, switches2, caps2) |
+| `layout/` | stage 1 drawn in Magic Tcl, its extraction and the picture of it (`doc/layout.rst`) |
 | `spice/` | upper levels: stage1, stage2, hpdsm_core, hpdsm (kit-cell sequencer), hpdsm_cosim (sequencer in Icarus) |
 | `rtl/` | sequencer RTL, synthesis and its SPICE writer |
 | `flow/` | the sequencer's OpenROAD flow |
