@@ -144,11 +144,13 @@ proc switches1::tap {type x1 x2 y} {
     fill [string map {sd sc} $type] [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
 }
 
-# one switch column; inner and outer are {net up|down} for the stripes toward and away from x = 0
+# one switch column; inner and outer are {net up|down|over} for the stripes toward and away from x = 0;
+# an over stripe stays short and joins the next column's inner stripe, taken at the 0.42 um shift
 proc switches1::switch_column {x nmos pmos inner outer} {
     variable y
     variable track_y
     variable points
+    variable column
     set spans {}
     set shift 0.42
     foreach {device type gate_row track} [list $nmos nmos switch_ngate C1s $pmos pmos switch_pgate C3] {
@@ -172,6 +174,15 @@ proc switches1::switch_column {x nmos pmos inner outer} {
             drop C1s $net $stripe $high
             continue
         }
+        if {$direction eq "over"} {
+            set link [expr {($low + $high) / 2}]
+            set reach [expr {$x + $side * ($column - 0.42)}]
+            vwire m2 $stripe $low $high
+            via 2 $stripe $link
+            via 2 $reach $link
+            hwire m3 $link $stripe $reach
+            continue
+        }
         vwire m2 $stripe $low $y(top)
         pin $net m2 $stripe [expr {$y(top) - 0.4}] $y(top)
         if {[info exists track_y(C4,$net)]} {
@@ -179,6 +190,7 @@ proc switches1::switch_column {x nmos pmos inner outer} {
             lappend points(C4,$net) $stripe
         }
     }
+    return [list $low $high]
 }
 
 # transmission gate, pull device and complement gate of one driver output pair;
@@ -242,7 +254,7 @@ proc draw_switches1 {} {
     set y(switch_pgate) [expr {$y(switch_ntap) + 8.945}]
     set top_gate [switches1::channel C3 [expr {$y(switch_pgate) + 0.5}] {ph1d_b str_b crs_b {dy_b dny_b}}]
     set top_plate [switches1::channel C4 [expr {$top_gate + $pitch}] {
-        {c1p_i sum_p c1p_s c1n_i sum_n c1n_s} {outp outn}
+        {c1p_i c1p_s c1n_i c1n_s} {outp outn}
     }]
     set y(top) [expr {$top_plate + 0.6}]
 
@@ -254,7 +266,7 @@ proc draw_switches1 {} {
         4 {Mincpn 2 0.3 crs}    {Mincpp 4 0.3 crs_b}  {c1p_i up}  {inn down}
         5 {}                    {Mdacpp 4 0.13 dy_b}  {refp down} {c1p_i up}
         6 {Mdacpn 2 0.13 dny}   {}                    {c1p_i up}  {refn down}
-        7 {Mrstp 1 0.5 reset}   {}                    {outp up}   {sum_p up}
+        7 {Mrstp 1 0.5 reset}   {}                    {outp up}   {sum_p over}
         8 {Mc1ps2 5.3 0.13 ph2} {}                    {sum_p up}  {c1p_s up}
         9 {Mc1ps1 5.3 0.13 ph1} {}                    {c1p_s up}  {vsref down}
     }
@@ -271,8 +283,15 @@ proc draw_switches1 {} {
                     set $part [lmap word [set $part] {expr {[dict exists $mirror $word] ? [dict get $mirror $word] : $word}}]
                 }
             }
-            switches1::switch_column [expr {$side * $index * $column}] $nmos $pmos $inner $outer
+            set extent($index,$side) [switches1::switch_column [expr {$side * $index * $column}] $nmos $pmos $inner $outer]
         }
+    }
+
+    # vss shield beside the reset switch; outp coupling onto sum_p sits across C2 and moves the stage pole
+    foreach side {-1 1} {
+        set x [expr {$side * 7 * $column}]
+        switches1::vwire m2 $x [lindex $extent(7,$side) 1] $y(top)
+        switches1::via 1 $x $y(switch_ptap)
     }
 
     # shared c3 and cg shorting switches on the centre line
