@@ -82,6 +82,23 @@ more than 1 % or a missing port stops the build.
 ``signoff/hpdsm.toml`` and ``signoff/stage1.toml`` name these netlists as the extracted
 views of the three cells, so every bench that holds stage 1 simulates the extracted stage.
 
+Extracted against schematic
+---------------------------
+
+The drawn stage costs pole-error margin. In the first cut, at ff_hot (the corner with
+the least), the full-scale hold bench read 0.917 % with the extracted stage against
+0.688 % on the schematic (``signoff sim`` of hold_full, limit 1 %). Putting one cell back
+to its schematic at a time, with the other two extracted, split the loss as follows:
+switches1's wiring 0.135 %, ota1's 0.041 % and caps1's 0.035 %. The largest term was
+1.37 fF from each output onto its own summing node beside the reset switch in switches1.
+Such a capacitance adds to C2 (about 1.39 pF) and moves the ratio C3/C2 that sets the
+pole by about twice its share. The summing node of switches1 now rises on the C1 switch
+stripe alone with a vss shield beside the reset switch, which leaves 0.11 fF, and the
+full-scale hold bench reads 0.794 % at ff_hot and 0.772 % at ss_hot.
+
+The coupling from c1p_s onto outp in caps1 (2.25 fF, where the C1 top-plate track passes
+the C2 units) is the largest such term left.
+
 Planted faults
 --------------
 
