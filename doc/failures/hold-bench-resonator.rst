@@ -27,3 +27,5 @@ A second slip in the same bench: the one-cycle input pulse had the size and sign
 that moved the state exactly onto the fixed point of the DAC alternation, so the
 held states stopped moving. The pulse sign was reversed and the fit starts at a
 fixed cycle after the pulse.
+
+The figures in this note come from simulations of the schematic netlists, before stage 1 was drawn.

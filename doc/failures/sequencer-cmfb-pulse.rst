@@ -25,3 +25,5 @@ is then a flop output or its inverse, and each one moves once, monotonically, wh
 ``rst_n`` falls. The same transistor run shows ``cmfb_init`` falling cleanly from
 its forced high level, and the Icarus testbench still passes on the RTL and on the
 mapped netlist.
+
+The figures in this note come from simulations of the schematic netlists, before stage 1 was drawn.

@@ -20,3 +20,5 @@ Fix
 The flow configuration sets a core utilization of 15 %, which gives a core of
 about 62 um and lets the stock grid build. The block is still small against the
 analog cells around it.
+
+The utilization and core size are those of the routed sequencer in the flow, not of a simulation.

@@ -39,3 +39,5 @@ bench at tt) and move the pole error by less than 0.001 % (0.3536 % with, 0.3527
 without, runs ``c_new_holdstim_tt`` and ``c_new_hold_tt``). With the combs every
 stage bench ran to its end at every corner, as did the 20 mismatch samples of the
 hold bench at tt, two of which had stopped in the first circuit.
+
+The figures in this note come from simulations of the schematic netlists, before stage 1 was drawn.
