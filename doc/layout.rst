@@ -86,18 +86,24 @@ Extracted against schematic
 ---------------------------
 
 The drawn stage costs pole-error margin. In the first cut, at ff_hot (the corner with
-the least), the full-scale hold bench read 0.917 % with the extracted stage against
-0.688 % on the schematic (``signoff sim`` of hold_full, limit 1 %). Putting one cell back
-to its schematic at a time, with the other two extracted, split the loss as follows:
-switches1's wiring 0.135 %, ota1's 0.041 % and caps1's 0.035 %. The largest term was
-1.37 fF from each output onto its own summing node beside the reset switch in switches1.
-Such a capacitance adds to C2 (about 1.39 pF) and moves the ratio C3/C2 that sets the
-pole by about twice its share. The summing node of switches1 now rises on the C1 switch
-stripe alone with a vss shield beside the reset switch, which leaves 0.11 fF, and the
-full-scale hold bench reads 0.794 % at ff_hot and 0.772 % at ss_hot.
+the least), the full-scale hold bench read 0.904 % with the extracted stage against
+0.688 % on the schematic (``signoff sim`` of hold_full, trim input 0.12 V, limit 1 %).
+Putting one cell back to its schematic at a time, with the other two extracted, gave
+0.769 % for switches1, 0.863 % for ota1 and 0.869 % for caps1, so switches1's wiring cost
+the most. Its largest term was 1.37 fF from each output onto its own summing node beside
+the reset switch. Such a capacitance adds to C2 (about 1.39 pF) and moves the ratio C3/C2
+that sets the pole by about twice its share. The summing node of switches1 now rises on
+the C1 switch stripe alone with a vss shield beside the reset switch, which leaves
+0.11 fF. The coupling from c1p_s onto outp in caps1 (2.25 fF, where the C1 top-plate
+track passes the C2 units) is the largest such term left.
 
-The coupling from c1p_s onto outp in caps1 (2.25 fF, where the C1 top-plate track passes
-the C2 units) is the largest such term left.
+With the shield, the clean-clone CI run of 2026-12-23 read the following on the
+extracted stage, worst corner first (schematic figures from the run before the layout in
+brackets): pole error 0.675 % at ff_hot (0.575 %), full-scale pole error 0.794 %
+(0.688 %), pole error at the tone's swing 0.712 % (0.617 %), loaded ota1 gain 57.62 dB at
+ss_hot (57.13 dB), differential phase margin 68.6 deg at ff_hot (68.2 deg), and the
+demodulated half-scale DC error 0.993 %FS at ff_hot (0.848 %FS). The last is met with
+little margin, and the part of the layout that moves it has not been traced yet.
 
 Planted faults
 --------------

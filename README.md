@@ -27,60 +27,74 @@ has a 15.6 kHz band (OSR 32). It uses sg13_lv MOS and cap_cmim only.
 ## Results
 
 Every figure below names the run that made it and whether it comes from the schematic
-(transistors with estimated wire loads and junction areas) or the model. Nothing is
-drawn or extracted in this tree yet, so every transistor figure is schematic. Rows that
-are not met stand in `signoff/pending` with their reasons and best figures.
+(transistors with estimated wire loads and junction areas), the extracted layout or the
+model. Stage 1 (ota1, switches1, caps1) is drawn and extracted (`doc/layout.rst`), and
+every bench that holds it simulates the extracted stage with the other blocks from their
+schematics: such figures say "extracted stage 1". Rows that are not met stand in
+`signoff/pending` with their reasons and best figures.
 
 The `signoff run` figures come from `.ci/run` on a clean clone of this circuit on
-2026-12-23 (the run that ended SIGNOFF OPEN after 4788 s). The crossings are in `doc/crossings.rst`.
+2026-12-23 (the run that ended SIGNOFF OPEN for both configurations after 5670 s). The
+crossings in `doc/crossings.rst` were run on the schematic, before stage 1 was drawn.
 
 | row | worst figure (range) | limit | corners | source |
 |---|---|---|---|---|
-| pole_error | 0.575 % at ff_hot (0.404 to 0.575) | at most 1 % | all four | schematic |
-| pole_error_mismatch | 0.542 % (0.353 to 0.542), 20 samples | at most 1 % | tt | schematic |
-| ota1_gain | 57.13 dB at ss_hot (57.13 to 62.47) | at least 55 dB | all four | schematic |
-| active_current | 60.16 uA | at most 80 uA | tt | schematic |
-| powerdown_current | 55.6 nA at ff_hot (0.40 to 55.6) | at most 100 nA | all four | schematic |
-| ready_time | 14.95 us (14.45 to 14.95) | at most 20 us | all four | schematic |
-| tail_settling | 0.339 % at ss_cold | at most 2 % | all four | schematic |
-| cm_startup | 11.6 mV at ff_hot | at most 25 mV | all four | schematic |
-| dc_conversion | 0.848 %FS at ff_hot (0.678 to 0.848) | at most 1 %FS | all four | schematic |
-| stability | 68.2 deg at ff_hot (68.2 to 83.6) | at least 60 deg | all four | schematic |
-| cm_stability | 87.4 deg at tt (87.4 to 88.1) | at least 45 deg | all four | schematic |
+| pole_error | 0.675 % at ff_hot (0.479 to 0.675) | at most 1 % | all four | extracted stage 1 |
+| pole_error_mismatch | 0.622 % (0.433 to 0.622), 20 samples | at most 1 % | tt | extracted stage 1 |
+| ota1_gain | 57.62 dB at ss_hot (57.62 to 62.51) | at least 55 dB | all four | extracted stage 1 |
+| active_current | 60.44 uA | at most 80 uA | tt | extracted stage 1 |
+| powerdown_current | 55.6 nA at ff_hot (0.40 to 55.6) | at most 100 nA | all four | extracted stage 1 |
+| ready_time | 14.95 us (14.45 to 14.95) | at most 20 us | all four | extracted stage 1 |
+| tail_settling | 0.319 % at tt | at most 2 % | all four | extracted stage 1 |
+| cm_startup | 10.6 mV at ff_hot | at most 25 mV | all four | extracted stage 1 |
+| dc_conversion | 0.993 %FS at ff_hot (0.751 to 0.993) | at most 1 %FS | all four | extracted stage 1 |
+| stability | 68.6 deg at ff_hot (68.6 to 83.0) | at least 60 deg | all four | extracted stage 1 |
+| cm_stability | 87.4 deg at tt (87.4 to 88.1) | at least 45 deg | all four | extracted stage 1 |
 | logic rows | 0 failures, 0 unknown outputs, setup slack 798.9 ns, hold slack 0.092 ns, 0 route violations | as specified | none | RTL and routed sequencer |
-| tone_conversion | not met in CI: the 40-minute time-out ends the 2048-cycle record; the full record by `make tone-record` gave 58.63 dB (schematic, 2026-12-23) | at least 50 dB | tt | schematic |
+| tone_conversion | not met in CI: the 40-minute time-out ends the 2048-cycle record; the full record by `make tone-record` gave 58.63 dB (schematic, before stage 1 was drawn, 2026-12-23) | at least 50 dB | tt | schematic |
 | sndr | 58.2 dB at -6 dBFS, ideal loop (`tests/test_model.py`, 2^14 cycles) | at least 56 dB | model bench not built | model |
 | offset, model_agreement | not measured: the offset bench and the model with block parameters are not built | | | |
-| powerdown_stretch | 55.6 nA at ff_hot, missed | at most 20 nA | all four | schematic |
+| powerdown_stretch | 55.6 nA at ff_hot, missed | at most 20 nA | all four | extracted stage 1 |
+
+dc_conversion is met with 0.7 % of its limit to spare at ff_hot. On the schematic it read
+0.848 %FS there, so the drawn stage costs about 0.15 %FS; where that goes has not been
+traced yet.
 
 The project's own rows, from the same run:
 
 | row | worst figure | limit | source |
 |---|---|---|---|
-| pin_leakage | 2.56 nA at ff_hot | at most 5 nA | schematic |
+| pin_leakage | 2.56 nA at ff_hot | at most 5 nA | extracted stage 1 |
 | comparator_slow_decision | 2.69 ns for 50 uV at ss_cold | at most 100 ns | schematic |
-| pole_error_swing, pole_error_full | 0.617 % and 0.688 % at ff_hot | at most 1 % | schematic |
-| pole_error_stage2 | 0.765 % at ff_hot | at most 1 % | schematic |
-| stage_settling | 258 ns at ss_hot | at most 450 ns | schematic |
-| stage_cm_startup | 8.16 mV at ff_hot | at most 25 mV | schematic |
+| pole_error_swing, pole_error_full | 0.712 % and 0.794 % at ff_hot | at most 1 % | extracted stage 1 |
+| pole_error_stage2 | 0.766 % at ff_hot | at most 1 % | extracted stage 1 |
+| stage_settling | 280 ns at ss_hot | at most 450 ns | extracted stage 1 |
+| stage_cm_startup | 8.05 mV at ff_hot | at most 25 mV | extracted stage 1 |
 | register_after_decision | 15.0 ns at ff_hot | at least 5 ns | schematic |
 | output_margin, output_pattern | 466.5 ns at ss_hot, 0 errors | at least 200 ns, 0 | schematic |
-| restart_drop, restart_time | ready falls at every corner, 14.20 us | ready falls, at most 20 us | schematic |
+| restart_drop, restart_time | ready falls at every corner, 14.20 us | ready falls, at most 20 us | extracted stage 1 |
 
-The planted fault `early_ready` is caught by the logic bench. The planted fault
-`c3_straight` is caught at ss_cold, ss_hot and ff_hot (pole error 182 to 194 %); at tt
-the planted circuit's hold run stops with "Timestep too small" after stage 1 has run to a
-rail, which `signoff/pending` lists.
+`signoff run signoff/stage1.toml` in the same run passed DRC, LVS and extraction for the
+three drawn cells, and the stage's pole error read 0.479 to 0.675 % with the extracted
+stage. That row stays open because its bench holds the undrawn bias, clockgen and stage 2
+(`signoff/pending`).
 
-The whole circuit (306 MOS) costs about 5.8 s of CPU a cycle on one thread at tt, with
-about 3700 Newton iterations and 1250 timepoints a cycle (`signoff sim` of the cost bench,
-schematic); about 90 % of the timepoints fall in the 50 ns after a clock edge, where the breakpoint combs are.
-The 2048-cycle tone record therefore needs about 3.3 hours of CPU and runs outside CI
-(`make tone-record`), which took 3 h 35 min on a shared machine. CI (`bash .ci/run`) on a
-clean clone took 4788 s on 8 cores while one other simulation ran, so it misses the aim of
-about 60 minutes. Its spec check alone took 4648 s: the locked rows are started in their
-order, so the whole-circuit decks (start-up 23 to 26 minutes, half-scale DC about 33
-minutes each) hold the cores before the tone record's 40-minute time-out begins.
+The planted fault `early_ready` is caught by the logic bench, `c3_straight` (stage 2's C3
+wired straight) by stage 2's pole error at every corner, and `c3_straight_drawn` (the same
+slip in stage 1's drawn array) by LVS.
+
+The whole circuit (306 MOS) costs about 6.2 s of CPU a cycle on one thread at tt with
+stage 1 extracted, against 6.0 s with the three cells from their schematics, with about
+3700 Newton iterations and 1250 timepoints a cycle (`signoff sim` of the cost bench, both
+run side by side on 2026-12-23); about 90 % of the timepoints fall in the 50 ns after a
+clock edge, where the breakpoint combs are. The 2048-cycle tone record therefore needs
+about 3.3 hours of CPU and runs outside CI (`make tone-record`), which took 3 h 35 min on a
+shared machine. CI (`bash .ci/run`) on a clean clone took 5670 s on 8 cores and misses
+the aim of about 60 minutes. Its hpdsm spec check alone took 5440 s: the locked rows are
+started in their order, so the whole-circuit decks (start-up 33 to 45 minutes, half-scale
+DC about 40 minutes each, with other simulations of this project on the machine for the
+first half hour) hold the cores before the tone record's 40-minute time-out begins. The
+slowest start-up run ended 24 s inside its 45-minute time-out.
 
 ## Required tools and set-up
 
@@ -94,7 +108,7 @@ pytest and matplotlib.
 
 | command | what it does |
 |---|---|
-| `make run` | builds everything and runs the whole modulator at typical: the half-scale DC input (demodulated mean and its error) and the first 200 cycles of the -6 dBFS tone, whose demodulated bits it prints; it took 2012 s (34 minutes) on two cores on 2026-12-23 (dc_error_pct 0.715 %FS) and exits non-zero while the agree bench cannot print agreement_pct, which needs the model |
+| `make run` | builds everything and runs the whole modulator at typical: the half-scale DC input (demodulated mean and its error) and the first 200 cycles of the -6 dBFS tone, whose demodulated bits it prints; it took 2012 s (34 minutes) on two cores on 2026-12-23 (dc_error_pct 0.715 %FS, schematic, before stage 1 was drawn) and exits non-zero while the agree bench cannot print agreement_pct, which needs the model |
 | `make tone-record` | the full 2048-cycle tone record at typical (SNDR), outside CI |
 | `make -j5 crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives, outside CI (`doc/crossings.rst`) |
 | `make layout` | draws stage 1 (ota1, switches1, caps1), extracts it and writes the netlists that the benches simulate; part of `make` |
