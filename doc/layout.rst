@@ -103,7 +103,14 @@ brackets): pole error 0.675 % at ff_hot (0.575 %), full-scale pole error 0.794 %
 (0.688 %), pole error at the tone's swing 0.712 % (0.617 %), loaded ota1 gain 57.62 dB at
 ss_hot (57.13 dB), differential phase margin 68.6 deg at ff_hot (68.2 deg), and the
 demodulated half-scale DC error 0.993 %FS at ff_hot (0.848 %FS). The last is met with
-little margin, and the part of the layout that moves it has not been traced yet.
+little margin. The same agree bench at ff_hot with one cell put back to its schematic at
+a time (``signoff sim``, four runs side by side after the CI run) read 0.921 %FS with
+ota1 from its schematic, 0.908 %FS with switches1 and 0.848 %FS with caps1, the same as
+with all three from their schematics. The loss is therefore in caps1's wiring, whose
+largest terms are the top-plate tracks that run over other units (c1p_s to sum_p
+59.9 fF, c1p_s to c1n_s 53.3 fF, sum_p to sum_n 21.5 fF); which of them moves the
+conversion has not been separated. The demodulated mean was below half scale at every
+corner (0.490 to 0.492 of full scale), on the schematic as well.
 
 Planted faults
 --------------

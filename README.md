@@ -57,8 +57,8 @@ crossings in `doc/crossings.rst` were run on the schematic, before stage 1 was d
 | powerdown_stretch | 55.6 nA at ff_hot, missed | at most 20 nA | all four | extracted stage 1 |
 
 dc_conversion is met with 0.7 % of its limit to spare at ff_hot. On the schematic it read
-0.848 %FS there, so the drawn stage costs about 0.15 %FS; where that goes has not been
-traced yet.
+0.848 %FS there, so the drawn stage costs about 0.15 %FS, which runs with one cell at a
+time back on its schematic put in caps1's wiring (`doc/layout.rst`).
 
 The project's own rows, from the same run:
 
