@@ -145,7 +145,7 @@ def match(schematic, drawn, ports):
     """Binds schematic groups to drawn groups, growing the net map outward from the ports."""
     drawn_nets = {net for group in drawn for net in group["nets"]}
     schematic_nets = {net for group in schematic for net in group["nets"]}
-    mapping = {net: net for net in set(ports) | (schematic_nets & drawn_nets) if net in drawn_nets or net in ports}
+    mapping = {net: net for net in set(ports) | (schematic_nets & drawn_nets)}
     taken = set(mapping.values())
     left = list(schematic)
     free = list(drawn)
@@ -168,7 +168,7 @@ def match(schematic, drawn, ports):
                 taken.update(new.values())
                 free.remove(candidate)
                 left.remove(group)
-                pairs.append((group, candidate, nets))
+                pairs.append((group, candidate))
                 progress = True
             elif not options:
                 raise BadNetlist(f"{group['parts'][0]['name']} ({group['kind']} on {' '.join(group['nets'])}) has no drawn device of its size and nets")
@@ -178,7 +178,7 @@ def match(schematic, drawn, ports):
     if free:
         extra = " ".join(f"{g['kind']} on {' '.join(g['nets'])}" for g in free)
         raise BadNetlist(f"drawn devices not in the schematic: {extra}")
-    return pairs, {drawn_net: net for net, drawn_net in mapping.items()}
+    return pairs, mapping
 
 
 def micro(value):
@@ -210,14 +210,14 @@ def convert(schematic_text, extracted_text):
         return (transistor_groups([i for i in items if i["kind"] in MOS])
                 + cap_groups([i for i in items if i["kind"] in CAPS]))
 
-    pairs, names = match(groups(schematic), groups(drawn), ports)
+    pairs, drawn_name = match(groups(schematic), groups(drawn), ports)
+    names = {drawn_net: net for net, drawn_net in drawn_name.items()}
 
     def net(drawn_net):
         return names.get(drawn_net, f"layout_{drawn_net}")
 
-    drawn_name = {schematic_net: drawn_net for drawn_net, schematic_net in names.items()}
     lines = [f".subckt {name} {' '.join(ports)}"]
-    for group, candidate, _ in pairs:
+    for group, candidate in pairs:
         for part in group["parts"]:
             p = part["params"]
             nets = " ".join(part["nets"])
