@@ -2,6 +2,13 @@ First stage held-state response, loaded by stage 2
 
 .include ../spice/stage1.spice
 .include ../spice/stage2.spice
+
+* harness of the stage's own configuration, which lists only the drawn cells
+.include ../build/spice/bias.spice
+.include ../build/spice/clockgen.spice
+.include ../build/spice/ota2.spice
+.include ../build/spice/switches2.spice
+.include ../build/spice/caps2.spice
 .include macro_sources.spice
 .include ../build/stimulus/stage.spice
 .param vpulse=0.1

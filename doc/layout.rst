@@ -61,8 +61,12 @@ Checks
 ------
 
 ``signoff run signoff/stage1.toml`` runs the kit's KLayout DRC, Magic's extraction with
-netgen LVS against the schematic netlists, and the stage's pole-error row. The drawn
-cells have lost the estimated wire loads that their schematics carried.
+netgen LVS against the schematic netlists, and the stage's pole-error row. The
+configuration lists only the three drawn cells. The row's hold bench drives the extracted
+stage from the bias and clock generator and loads it with stage 2, and includes those
+cells' schematic netlists itself as the bench's harness (in ``signoff/hpdsm.toml`` they are
+cells of the design, and the sign-off supplies them). The drawn cells have lost the
+estimated wire loads that their schematics carried.
 
 Extraction
 ----------
