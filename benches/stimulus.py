@@ -1,9 +1,11 @@
 """Clock, enable and sequencer-level sources of the benches, with their breakpoint combs.
 
 Every corner of a PWL source is a breakpoint, at which ngspice drops to first order and
-restarts with a small step. The combs put such corners densely after every clock edge
-and after every level edge, so that no step reaches across an edge from a far point.
-They carry 0 V into a resistor and load nothing else.
+restarts with at most a tenth of the gap to the next corner, so that no step reaches across
+an edge from a far point. Each corner costs about four timepoints whatever the gap, so the
+clock comb puts corners only in the spans after each clock edge where the circuit switches,
+and the level comb puts them densely after every level edge. Both carry 0 V into a resistor
+and load nothing else.
 """
 
 import sys
@@ -19,8 +21,12 @@ LEVEL_SOURCE_OHMS = "1k"
 
 FINE_STEP, FINE_SPAN = 0.1e-9, 3e-9
 COARSE_STEP = 0.5e-9
-CLOCK_WINDOW = 40e-9
 EVENT_WINDOW = 100e-9
+
+# (from, to, corner spacing) after each clk edge: clk, ph1, ph2 and latch; the comparator decision
+# (up to 4 ns at ss_cold); the delayed phases and the output register, 11 to 29.4 ns after clk
+# over the four corners
+CLOCK_SPANS = ((0, 3e-9, 0.2e-9), (3e-9, 5e-9, 0.5e-9), (9e-9, 32e-9, 1e-9))
 
 # net: (level before the first edge, [(edge time, level after it[, ramp]), ...][, source ohms])
 BENCHES = {
@@ -87,6 +93,15 @@ def window(start, span):
             + [start + FINE_SPAN + index * COARSE_STEP for index in range(1, coarse + 1)])
 
 
+def spans(start, table):
+    """Breakpoints from start over each (from, to, spacing) of table."""
+    corners = set()
+    for begin, end, step in table:
+        count = round((end - begin) / step)
+        corners.update(round((start + begin + index * step) * 1e15) for index in range(count + 1))
+    return [point * 1e-15 for point in sorted(corners)]
+
+
 def clock_edges(first_rise):
     """Starts of the rising and falling clk edges within one period."""
     return [first_rise, first_rise + EDGE + HIGH]
@@ -97,7 +112,7 @@ def clock_comb(first_rise):
     start = first_rise - 0.2 * PERIOD
     corners = [0.0, start]
     for edge in clock_edges(first_rise):
-        corners += window(edge, CLOCK_WINDOW)
+        corners += spans(edge, CLOCK_SPANS)
     corners.append(start + PERIOD)
     return corners, start
 

@@ -35,9 +35,11 @@ Cells
        switches outermost; the gate drivers for str, crs, dy, dny and chop_b in a strip
        on the clock edge; plates on the top edge, clocks and controls on the bottom edge
    * - caps1
-     - 226.4 x 101.4
-     - one array of 4 x 10 units of 15.2 um at a 17.0 um pitch inside a ring of 32
-       dummy units; the two Cg units outside the ring at the top corners
+     - 259.0 x 148.0
+     - one array of 4 x 10 units of 15.2 um at a 19.8 um column pitch inside a ring of 32
+       dummy units, with a routing channel between each two rows; a grounded cage around
+       every unit; the p spines along the left edge and the n spines along the right; the
+       two Cg units outside the ring at the top corners
 
 The caps1 array, rows from the bottom, p and n halves either side of the centre line:
 
@@ -49,10 +51,56 @@ The caps1 array, rows from the bottom, p and n halves either side of the centre 
    row 0  C3p C3n C2p C3n C3p | C3n C3p C2n C3p C3n
 
 Every group of each half is point-symmetric about the array centre, so its centroid is
-there, and C2 sits among the C3 units so that their ratio tracks. The top plates (the
-summing nodes sum_p and sum_n, and the C1 sampling nodes c1p_s and c1n_s) run on
-TopMetal2 along the rows over the plates; the driven bottom plates run on Metal4 down the
-columns under them. The two groups cross only between units, at right angles.
+there, and C2 sits among the C3 units so that their ratio tracks.
+
+No plate or wire of caps1 faces one of another net without a grounded shield between
+them. Every unit, dummies included, sits in a cage tied to vss: a TopMetal1 grid between
+the top plates and a Metal5 grid between the bottom plates, joined at every crossing.
+The dummies tie both plates to the grid. Each plate has one tap, into the channel above
+or below its row. A top plate leaves through a TopMetal1 tab onto an island of Metal5, a
+bottom plate through a tab of its own Metal5, and both drop in Metal4 onto their bus.
+The buses are Metal2 tracks along the channel, each between two grounded Metal2 tracks
+and under Metal3 tied to vss, so a drop crosses the buses of other nets only over that
+Metal3. The drops run in slots of grounded Metal4. Each bus ends on its net's Metal4
+spine outside the ring, the p nets on the left and the n nets on the right, where
+grounded Metal4 spines lie between the signal spines and Metal5 tied to vss lies over
+them. The spines carry the port labels at their lower ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - channel
+     - rows either side
+     - height (um)
+     - buses from the bottom
+   * - 0
+     - dummy row and row 0
+     - 7.6
+     - outp, outn
+   * - 1
+     - rows 0 and 1
+     - 10.0
+     - c3p_o, c1p_s, sum_p, sum_n, c1n_s, c3n_o
+   * - 2
+     - rows 1 and 2
+     - 7.6
+     - outp, c1p_i, c1n_i, outn
+   * - 3
+     - rows 2 and 3
+     - 10.0
+     - c3p_o, c1p_s, sum_p, sum_n, c1n_s, c3n_o
+   * - 4
+     - row 3 and dummy row
+     - 7.6
+     - outp, outn
+
+Each net of a row has its bus in exactly one of the two channels next to the row. The
+summing-node and C1 buses share channels 1 and 3, which need two buses a net; in the
+other three they would need three. The tap positions across a unit of the right half
+mirror those of the left, and each spine runs as far as its mirror, so every parasitic
+capacitance of a p net equals that of its n mirror. A unit's only coupling of one net to
+another is its own top plate over the rim of its own bottom plate, about 1.29 fF for
+every unit of C1, C2 and C3 alike, which leaves their ratios as drawn.
 
 Ports are labelled on metal in each top cell with the schematic's names. ota1 also
 labels its CMFB gate net ``cmfb``, which the stability bench drives at DC.
@@ -120,7 +168,7 @@ Planted faults
 --------------
 
 ``tests/faults/c3_straight_drawn.patch`` gives the C3 units of the array the top-plate
-track of their own half instead of the crossed one, as a slip in the table of plate nets
+bus of their own half instead of the crossed one, as a slip in the table of plate nets
 would. LVS of caps1 reports the two C3 groups wired differently from the schematic.
 
 The schematic fault ``c3_straight`` wires stage 2's C3 straight

@@ -1,8 +1,16 @@
 namespace eval caps1 {
-    variable pitch 17.0
+    variable pitch_x 19.8
     variable plate 16.4
-    variable left 11.5
-    variable width [expr {2 * $left + 12 * $pitch - ($pitch - $plate)}]
+    variable spine_step 0.8
+    variable spine_width [expr {10 * $spine_step + 1.0}]
+    variable frame 3.4
+    variable left [expr {$spine_width + $frame}]
+    variable bottom $frame
+    variable width [expr {2 * $left + 11 * $pitch_x + $plate}]
+
+    # channel heights between the rows, from the bottom
+    variable gaps {7.6 10.0 7.6 10.0 7.6}
+    variable height [expr {2 * $bottom + 6 * $plate + [tcl::mathop::+ {*}$gaps]}]
 
     # rows from the bottom; the n side mirrors the p side about the vertical centre line
     variable map {
@@ -17,20 +25,24 @@ namespace eval caps1 {
         C3p {c1n_s c3p_o} C3n {c1p_s c3n_o}
     }
 
-    # top-plate tracks: offset in the row, exit side, spine edges counted from that side
-    variable top_nets {
-        sum_p {-2.0 left 6.1 10.1}
-        c1p_s {-6.0 left 0.0 4.1}
-        c1n_s {6.0 right 0.0 4.1}
-        sum_n {2.0 right 6.1 10.1}
+    # metal2 bus tracks of each channel from its bottom, grounded tracks between; every net
+    # of a row has a bus in the channel above or below it
+    variable tracks {
+        0 {outp outn}
+        1 {c3p_o c1p_s sum_p sum_n c1n_s c3n_o}
+        2 {outp c1p_i c1n_i outn}
+        3 {c3p_o c1p_s sum_p sum_n c1n_s c3n_o}
+        4 {outp outn}
     }
 
-    # driven tracks: offset in the column, spine height
-    variable driven_nets {
-        c1p_i {-6.0 3.0} c1n_i {6.0 5.0}
-        outp {-3.6 7.0} outn {3.6 9.0}
-        c3p_o {-1.2 11.0} c3n_o {1.2 13.0}
+    # metal4 spine index counted from the cell edge of each net's side, grounded spines between
+    variable spines {
+        sum_p 1 c1p_s 3 outp 5 c3p_o 7 c1p_i 9
+        sum_n 1 c1n_s 3 outn 5 c3n_o 7 c1n_i 9
     }
+
+    # tap positions across a unit of the left half; the right half mirrors them
+    variable slots {up,top 3.0 up,bottom 6.5 down,top 13.4 down,bottom 9.9}
 
     variable port_order {
         vss c1p_i c1p_s c1n_i c1n_s sum_p sum_n outp outn
@@ -38,22 +50,83 @@ namespace eval caps1 {
     }
 }
 
-proc caps1::centre_x {column} {
+proc caps1::unit_x {column} {
     variable left
-    variable pitch
-    variable plate
-    return [expr {$left + ($column + 1) * $pitch + $plate / 2}]
+    variable pitch_x
+    return [expr {$left + ($column + 1) * $pitch_x}]
 }
 
-proc caps1::centre_y {row} {
-    variable pitch
+proc caps1::unit_y {row} {
+    variable bottom
     variable plate
-    return [expr {($row + 1) * $pitch + $plate / 2}]
+    variable gaps
+    set y $bottom
+    for {set k 0} {$k <= $row} {incr k} {
+        set y [expr {$y + $plate + [lindex $gaps $k]}]
+    }
+    return $y
+}
+
+# centre of the gap left of a column; column 11 gives the outer gap on the right
+proc caps1::gap_x {column} {
+    variable pitch_x
+    variable plate
+    return [expr {[unit_x $column] - ($pitch_x - $plate) / 2}]
+}
+
+# channel k lies between rows k - 1 and k
+proc caps1::channel {k} {
+    variable plate
+    return [list [expr {[unit_y [expr {$k - 1}]] + $plate}] [unit_y $k]]
+}
+
+proc caps1::track_y {k index} {
+    variable tracks
+    lassign [channel $k] low high
+    set count [expr {2 * [llength [dict get $tracks $k]] + 1}]
+    return [expr {$low + 0.5 + $index * ($high - $low - 1.0) / ($count - 1)}]
+}
+
+proc caps1::net_track {k net} {
+    variable tracks
+    return [expr {2 * [lsearch [dict get $tracks $k] $net] + 1}]
+}
+
+proc caps1::p_side {net} {
+    return [regexp {p(_|$)} $net]
+}
+
+# spine positions from the edge of the side, grounded at even indices
+proc caps1::spine_offset {index} {
+    variable spine_step
+    return [expr {0.5 + $index * $spine_step}]
+}
+
+proc caps1::spine_x {net} {
+    variable spines
+    variable width
+    set x [spine_offset [dict get $spines $net]]
+    return [expr {[p_side $net] ? $x : $width - $x}]
+}
+
+proc caps1::um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
 }
 
 proc caps1::paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
+}
+
+proc caps1::erase_box {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    erase $layer
+}
+
+proc caps1::square {layer x y half} {
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # mirror of a box about the vertical centre line
@@ -62,8 +135,19 @@ proc caps1::mirror_box {layer x1 y1 x2 y2} {
     paint_box $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
 }
 
+# via2 and via3 stacked; the metal3 between them is stretched to its minimum area
+proc caps1::island {x y along} {
+    if {$along eq "x"} {
+        paint_box m3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    } else {
+        paint_box m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+    square via2 $x $y 0.15
+    square via3 $x $y 0.15
+}
+
 proc caps1::place_unit {name x y size} {
-    box values ${x}um ${y}um ${x}um ${y}um
+    box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::cap_cmim $name w $size l $size
 }
 
@@ -78,13 +162,11 @@ proc caps1::label_port {name layer x1 y1 x2 y2} {
 
 proc caps1::draw_units {} {
     variable map
-    variable pitch
-    variable left
     set count [dict create]
     for {set row -1} {$row <= 4} {incr row} {
         for {set column -1} {$column <= 10} {incr column} {
-            set x [expr {$left + ($column + 1) * $pitch}]
-            set y [expr {($row + 1) * $pitch}]
+            set x [unit_x $column]
+            set y [unit_y $row]
             if {$row < 0 || $row > 3 || $column < 0 || $column > 9} {
                 place_unit D_${column}_$row $x $y 15.2
                 continue
@@ -96,160 +178,298 @@ proc caps1::draw_units {} {
     }
 }
 
-# dummy ring on vss: both plates bridged around the ring
-proc caps1::draw_dummy_ring {} {
-    variable pitch
-    variable left
-    set ring {}
-    for {set column -1} {$column <= 10} {incr column} {lappend ring [list $column -1]}
-    for {set row 0} {$row <= 4} {incr row} {lappend ring [list 10 $row]}
-    for {set column 9} {$column >= -1} {incr column -1} {lappend ring [list $column 4]}
-    for {set row 3} {$row >= -1} {incr row -1} {lappend ring [list -1 $row]}
-
-    foreach from [lrange $ring 0 end-1] to [lrange $ring 1 end] {
-        set x1 [centre_x [lindex $from 0]]
-        set y1 [centre_y [lindex $from 1]]
-        set x2 [centre_x [lindex $to 0]]
-        set y2 [centre_y [lindex $to 1]]
-        if {$y1 == $y2} {
-            set xa [expr {min($x1, $x2) + 6.0}]
-            set xb [expr {max($x1, $x2) - 6.0}]
-            foreach layer {m5 m6} {paint_box $layer $xa [expr {$y1 - 2.0}] $xb [expr {$y1 + 2.0}]}
-        } else {
-            set ya [expr {min($y1, $y2) + 6.0}]
-            set yb [expr {max($y1, $y2) - 6.0}]
-            foreach layer {m5 m6} {paint_box $layer [expr {$x1 - 2.0}] $ya [expr {$x1 + 2.0}] $yb}
-        }
-    }
-
-    # topvia1 joins the plates in the gaps next to the four corners, clear of every mim
-    foreach {column row} {-1 -1 9 -1 -1 4 9 4} {
-        set x [expr {[centre_x $column] + $pitch / 2}]
-        set y [centre_y $row]
-        paint_box via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    }
-
-    label_port vss m5 $left 0.0 [expr {$left + 4.0}] 0.5
-}
-
-# top-plate tracks run in topmetal2 over the plates and driven tracks in metal4 under them,
-# so the plates keep the two apart; they meet only where they cross the gaps, at right angles
-proc caps1::draw_top_routes {} {
+# every tap of the array: channel, net, x, plate edge, direction, plate kind
+proc caps1::taps {} {
     variable map
     variable plates
-    variable top_nets
-    variable width
-    dict for {net spec} $top_nets {
-        lassign $spec offset side spine_x1 spine_x2
-        set low {}
-        set high {}
-        for {set row 0} {$row <= 3} {incr row} {
-            set y [expr {[centre_y $row] + $offset}]
-            set columns {}
-            for {set column 0} {$column <= 9} {incr column} {
-                if {[lindex [dict get $plates [lindex $map $row $column]] 0] eq $net} {
-                    lappend columns $column
-                }
-            }
-            if {$columns eq {}} continue
-            set low [expr {$low eq {} ? $y : min($low, $y)}]
-            set high [expr {$high eq {} ? $y : max($high, $y)}]
-            foreach column $columns {
-                set x [centre_x $column]
-                paint_box via6 [expr {$x - 2.0}] [expr {$y - 1.0}] [expr {$x + 2.0}] [expr {$y + 1.0}]
-            }
-            if {$side eq "left"} {
-                set far [expr {[centre_x [lindex $columns end]] + 2.0}]
-                paint_box m7 $spine_x1 [expr {$y - 1.0}] $far [expr {$y + 1.0}]
-                paint_box via6 $spine_x1 [expr {$y - 1.0}] $spine_x2 [expr {$y + 1.0}]
-            } else {
-                set far [expr {$width - [centre_x [lindex $columns 0]] + 2.0}]
-                mirror_box m7 $spine_x1 [expr {$y - 1.0}] $far [expr {$y + 1.0}]
-                mirror_box via6 $spine_x1 [expr {$y - 1.0}] $spine_x2 [expr {$y + 1.0}]
-            }
-        }
-        set spine [list $spine_x1 [expr {$low - 1.0}] $spine_x2 [expr {$high + 1.0}]]
-        if {$side eq "left"} {
-            paint_box m6 {*}$spine
-            label_port $net m6 $spine_x1 [expr {$low - 1.0}] $spine_x2 [expr {$low + 1.0}]
-        } else {
-            mirror_box m6 {*}$spine
-            label_port $net m6 [expr {$width - $spine_x2}] [expr {$low - 1.0}] \
-                [expr {$width - $spine_x1}] [expr {$low + 1.0}]
-        }
-    }
-}
-
-# bottom plates: metal4 down each column under the plates, metal3 spines under the bottom dummy row
-proc caps1::draw_driven_routes {} {
-    variable map
-    variable plates
-    variable driven_nets
-    variable width
+    variable slots
     variable plate
-    dict for {net spec} $driven_nets {
-        lassign $spec offset spine_y
-        set spine_x1 {}
-        set spine_x2 {}
+    variable tracks
+    set found {}
+    for {set row 0} {$row <= 3} {incr row} {
         for {set column 0} {$column <= 9} {incr column} {
-            set rows {}
-            for {set row 0} {$row <= 3} {incr row} {
-                if {[lindex [dict get $plates [lindex $map $row $column]] 1] eq $net} {
-                    lappend rows $row
-                }
+            foreach kind {top bottom} net [dict get $plates [lindex $map $row $column]] {
+                set up [expr {$net ni [dict get $tracks $row]}]
+                set k [expr {$row + $up}]
+                set direction [expr {$up ? "up" : "down"}]
+                set offset [dict get $slots $direction,$kind]
+                if {$column > 4} {set offset [expr {$plate - $offset}]}
+                set x [expr {[unit_x $column] + $offset}]
+                set edge [expr {$up ? [unit_y $row] + $plate : [unit_y $row]}]
+                lappend found [list $k $net $x $edge [expr {$up ? 1 : -1}] $kind]
             }
-            if {$rows eq {}} continue
-            set x1 [expr {[centre_x $column] + $offset - 0.5}]
-            set x2 [expr {$x1 + 1.0}]
-            # via4 lands on the rim of the bottom plate, clear of the mim
-            foreach row $rows {
-                set bottom [expr {[centre_y $row] - $plate / 2}]
-                paint_box via4 $x1 [expr {$bottom + 0.1}] $x2 [expr {$bottom + 0.5}]
-            }
-            set top [expr {[centre_y [lindex $rows end]] - $plate / 2 + 0.6}]
-            paint_box m4 $x1 [expr {$spine_y - 0.5}] $x2 $top
-            paint_box via3 $x1 [expr {$spine_y - 0.5}] $x2 [expr {$spine_y + 0.5}]
-            set spine_x1 [expr {$spine_x1 eq {} ? $x1 : min($spine_x1, $x1)}]
-            set spine_x2 [expr {$spine_x2 eq {} ? $x2 : max($spine_x2, $x2)}]
         }
-        set y1 [expr {$spine_y - 0.5}]
-        set y2 [expr {$spine_y + 0.5}]
-        if {$offset < 0} {
-            paint_box m3 0.0 $y1 $spine_x2 $y2
-            label_port $net m3 0.0 $y1 1.0 $y2
-        } else {
-            paint_box m3 $spine_x1 $y1 $width $y2
-            label_port $net m3 [expr {$width - 1.0}] $y1 $width $y2
+    }
+    return $found
+}
+
+# vss cage: metal5 and topmetal1 grids between all units, metal4 and metal3 under the
+# channels, metal2 tracks between the buses, and spine shields at both sides
+proc caps1::draw_shields {} {
+    variable width
+    variable height
+    variable left
+    variable bottom
+    variable plate
+    variable spine_width
+    variable tracks
+
+    set top_frame [expr {[unit_y 4] + $plate + $bottom / 2}]
+    set frame_bottom [expr {$bottom / 2}]
+
+    # metal5: spine planes, frame, column gaps, channels
+    foreach paint {paint_box mirror_box} {
+        $paint m5 0.0 0.0 [expr {$left - 0.9}] $height
+    }
+    foreach y [list $frame_bottom $top_frame] {
+        paint_box m5 0.0 [expr {$y - 0.8}] $width [expr {$y + 0.8}]
+    }
+    for {set column -1} {$column <= 11} {incr column} {
+        set x [gap_x $column]
+        paint_box m5 [expr {$x - 0.8}] 0.0 [expr {$x + 0.8}] $height
+    }
+    for {set k 0} {$k <= 4} {incr k} {
+        lassign [channel $k] low high
+        paint_box m5 0.0 [expr {$low + 0.6}] $width [expr {$high - 0.6}]
+    }
+
+    # topmetal1 grid from frame to frame
+    set x1 [expr {[gap_x -1] - 0.82}]
+    set x2 [expr {[gap_x 11] + 0.82}]
+    set y1 [expr {$frame_bottom - 0.82}]
+    set y2 [expr {$top_frame + 0.82}]
+    for {set column -1} {$column <= 11} {incr column} {
+        set x [gap_x $column]
+        paint_box m6 [expr {$x - 0.82}] $y1 [expr {$x + 0.82}] $y2
+    }
+    set rows [list $frame_bottom $top_frame]
+    for {set k 0} {$k <= 4} {incr k} {
+        lassign [channel $k] low high
+        lappend rows [expr {($low + $high) / 2}]
+    }
+    foreach y $rows {
+        paint_box m6 $x1 [expr {$y - 0.82}] $x2 [expr {$y + 0.82}]
+    }
+
+    # metal3 over the buses, metal4 over the taps' neighbours
+    foreach paint {paint_box mirror_box} {
+        $paint m3 0.1 0.1 [expr {$spine_width + 0.3}] [expr {$height - 0.1}]
+    }
+    for {set k 0} {$k <= 4} {incr k} {
+        lassign [channel $k] low high
+        paint_box m3 0.1 [expr {$low + 0.1}] [expr {$width - 0.1}] [expr {$high - 0.1}]
+        paint_box m4 [expr {$spine_width + 0.3}] [expr {$low + 0.1}] \
+            [expr {$width - $spine_width - 0.3}] [expr {$high - 0.1}]
+    }
+
+    # grounded metal2 tracks
+    for {set k 0} {$k <= 4} {incr k} {
+        set count [expr {2 * [llength [dict get $tracks $k]] + 1}]
+        for {set index 0} {$index < $count} {incr index 2} {
+            set y [track_y $k $index]
+            paint_box m2 0.1 [expr {$y - 0.1}] [expr {$width - 0.1}] [expr {$y + 0.1}]
+        }
+    }
+
+    # grounded metal4 spines
+    foreach paint {paint_box mirror_box} {
+        for {set index 0} {$index <= 10} {incr index 2} {
+            set x [spine_offset $index]
+            $paint m4 [expr {$x - 0.1}] 0.1 [expr {$x + 0.1}] [expr {$height - 0.1}]
         }
     }
 }
 
-# cg units at the top corners, off the ring, on the end of their c1 spine
+# holes in the shields around every tap and spine junction
+proc caps1::cut_shields {} {
+    variable tracks
+    foreach tap [taps] {
+        lassign $tap k net x edge sign
+        set y [track_y $k [net_track $k $net]]
+        erase_box m5 [expr {$x - 0.65}] $edge [expr {$x + 0.65}] [expr {$edge + $sign * 1.25}]
+        set reach [expr {$edge + $sign * 0.46}]
+        erase_box m4 [expr {$x - 1.15}] [expr {min($reach, $y) - 0.5}] \
+            [expr {$x + 1.15}] [expr {max($reach, $y) + 0.5}]
+        erase_box m3 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
+    }
+    for {set k 0} {$k <= 4} {incr k} {
+        foreach net [dict get $tracks $k] {
+            set x [spine_x $net]
+            set y [track_y $k [net_track $k $net]]
+            erase_box m3 [expr {$x - 0.5}] [expr {$y - 0.6}] [expr {$x + 0.5}] [expr {$y + 0.6}]
+        }
+    }
+}
+
+# a tap leaves its plate into the channel and drops in metal4 onto its bus;
+# top plates go through topmetal1 and an island of metal5, bottom plates through a metal5 tab
+proc caps1::draw_taps {} {
+    foreach tap [taps] {
+        lassign $tap k net x edge sign kind
+        set y [track_y $k [net_track $k $net]]
+        if {$kind eq "top"} {
+            paint_box m6 [expr {$x - 0.82}] [expr {$edge - $sign * 0.9}] \
+                [expr {$x + 0.82}] [expr {$edge + $sign * 1.24}]
+            paint_box via5 [expr {$x - 0.31}] [expr {$edge + $sign * 0.3}] \
+                [expr {$x + 0.31}] [expr {$edge + $sign * 0.92}]
+            set reach [expr {$edge + $sign * 0.46}]
+        } else {
+            paint_box m5 [expr {$x - 0.3}] [expr {$edge - $sign * 0.1}] \
+                [expr {$x + 0.3}] [expr {$edge + $sign * 0.92}]
+            set reach [expr {$edge + $sign * 0.52}]
+        }
+        paint_box m4 [expr {$x - 0.15}] $reach [expr {$x + 0.15}] [expr {$y + $sign * 0.15}]
+        paint_box via4 [expr {$x - 0.15}] $reach [expr {$x + 0.15}] [expr {$reach + $sign * 0.3}]
+        island $x $y x
+    }
+}
+
+# each bus runs from its spine to its farthest tap
+proc caps1::draw_buses {} {
+    variable tracks
+    set reach [dict create]
+    foreach tap [taps] {
+        lassign $tap k net x
+        dict lappend reach $k,$net $x
+    }
+    dict for {key xs} $reach {
+        lassign [split $key ,] k net
+        set y [track_y $k [net_track $k $net]]
+        set spine [spine_x $net]
+        lappend xs $spine
+        paint_box m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+        island $spine $y y
+    }
+}
+
+# spines run from the bottom of their lowest channel to the top of their highest, the c1
+# spines on to their cg unit, so that each spine is as long as its mirror
+proc caps1::draw_spines {} {
+    variable tracks
+    set span [dict create]
+    for {set k 0} {$k <= 4} {incr k} {
+        lassign [channel $k] low high
+        foreach net [dict get $tracks $k] {
+            if {![dict exists $span $net]} {dict set span $net [expr {$low + 0.2}]}
+            dict set span $net [list [lindex [dict get $span $net] 0] [expr {$high - 0.2}]]
+        }
+    }
+    dict for {net ends} $span {
+        lassign $ends low high
+        set x [spine_x $net]
+        if {$net in {c1p_s c1n_s}} {set high [expr {[cg_tap_y] + 0.15}]}
+        paint_box m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+        label_port $net m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$low + 0.5}]
+    }
+}
+
+proc caps1::cg_y {} {
+    variable plate
+    return [expr {[unit_y 4] + $plate / 2 - 1.8}]
+}
+
+proc caps1::cg_tap_y {} {
+    return [expr {[cg_y] - 0.61}]
+}
+
+# cg units at the top corners, outside the ring over their c1 spine
 proc caps1::draw_cg {} {
     variable width
-    set y [expr {[centre_y 4] - 2.05}]
-    place_unit Cgn 0.0 $y 2.9
-    place_unit Cgp [expr {$width - 4.1}] $y 2.9
+    set y [cg_y]
+    set x [spine_x c1p_s]
+    set plate_x [expr {$x - 1.62}]
+    erase_box m5 0.0 [expr {$y - 1.5}] [expr {$plate_x + 4.7}] [expr {$y + 4.7}]
+    erase_box m5 $width [expr {$y - 1.5}] [expr {$width - $plate_x - 4.7}] [expr {$y + 4.7}]
+    place_unit Cgn $plate_x $y 2.9
+    place_unit Cgp [expr {$width - $plate_x - 4.1}] $y 2.9
 
-    set spine_top [expr {[centre_y 3] - 7.0}]
-    paint_box m6 1.05 $spine_top 3.05 [expr {$y + 2.05}]
-    mirror_box m6 1.05 $spine_top 3.05 [expr {$y + 2.05}]
+    foreach paint {paint_box mirror_box} {
+        $paint m6 [expr {$x - 0.82}] [expr {$y + 0.9}] [expr {$x + 0.82}] [expr {$y - 1.24}]
+        $paint via5 [expr {$x - 0.31}] [expr {$y - 0.3}] [expr {$x + 0.31}] [expr {$y - 0.92}]
+        $paint via4 [expr {$x - 0.15}] [expr {$y - 0.46}] [expr {$x + 0.15}] [expr {$y - 0.76}]
+        $paint m4 [expr {$x - 0.15}] [expr {$y - 0.46}] [expr {$x + 0.15}] [expr {$y - 0.76}]
+    }
 
-    label_port cgn_o m5 0.0 [expr {$y + 1.05}] 0.5 [expr {$y + 3.05}]
-    label_port cgp_o m5 [expr {$width - 0.5}] [expr {$y + 1.05}] $width [expr {$y + 3.05}]
+    label_port cgn_o m5 0.0 [expr {$y + 1.55}] [expr {$plate_x + 0.1}] [expr {$y + 2.55}]
+    label_port cgp_o m5 [expr {$width - $plate_x - 0.1}] [expr {$y + 1.55}] $width [expr {$y + 2.55}]
 
     # ports with no device in the cell
-    set y [expr {[centre_y 4] + 4.3}]
+    set y [expr {$y + 6.0}]
     label_port cgn_s m6 0.0 $y 2.0 [expr {$y + 2.0}]
     label_port c3n_s m6 3.7 $y 5.7 [expr {$y + 2.0}]
     label_port cgp_s m6 [expr {$width - 2.0}] $y $width [expr {$y + 2.0}]
     label_port c3p_s m6 [expr {$width - 5.7}] $y [expr {$width - 3.7}] [expr {$y + 2.0}]
 }
 
+# vias that tie the shields into one vss net
+proc caps1::draw_ground_vias {} {
+    variable tracks
+    variable width
+    variable height
+    variable plate
+    variable bottom
+    for {set column -1} {$column <= 11} {incr column} {
+        set x [gap_x $column]
+        foreach y [list [expr {$bottom / 2}] [expr {[unit_y 4] + $plate + $bottom / 2}]] {
+            square via5 $x $y 0.31
+        }
+        for {set k 0} {$k <= 4} {incr k} {
+            lassign [channel $k] low high
+            set middle [expr {($low + $high) / 2}]
+            square via5 $x [expr {$middle - 1.8}] 0.31
+            square via4 [expr {$x + 0.4}] [expr {$middle + 1.8}] 0.15
+            square via3 [expr {$x + 0.4}] $middle 0.15
+            set count [expr {2 * [llength [dict get $tracks $k]] + 1}]
+            for {set index 0} {$index < $count} {incr index 2} {
+                square via2 [expr {$x - 0.4}] [track_y $k $index] 0.15
+            }
+        }
+    }
+
+    # spine shields to the planes above and below, between the channels
+    for {set row -1} {$row <= 3} {incr row} {
+        set y [expr {[unit_y $row] + $plate / 2}]
+        for {set index 0} {$index <= 10} {incr index 2} {
+            set x [spine_offset $index]
+            foreach via {via3 via4} shift {-1.0 1.0} {
+                square $via $x [expr {$y + $shift}] 0.15
+                square $via [expr {$width - $x}] [expr {$y + $shift}] 0.15
+            }
+        }
+    }
+}
+
+# dummy ring on vss: each dummy tied to the grid on its outer side
+proc caps1::draw_dummy_ties {} {
+    variable plate
+    for {set row -1} {$row <= 4} {incr row} {
+        for {set column -1} {$column <= 10} {incr column} {
+            if {$row >= 0 && $row <= 3 && $column >= 0 && $column <= 9} continue
+            set x [unit_x $column]
+            set y [expr {[unit_y $row] + $plate / 2}]
+            if {$column <= 4} {
+                set grid [gap_x $column]
+                paint_box m5 $grid [expr {$y - 0.5}] [expr {$x + 0.1}] [expr {$y + 0.5}]
+                paint_box m6 $grid [expr {$y - 0.82}] [expr {$x + 0.9}] [expr {$y + 0.82}]
+            } else {
+                set grid [gap_x [expr {$column + 1}]]
+                paint_box m5 [expr {$x + $plate - 0.1}] [expr {$y - 0.5}] $grid [expr {$y + 0.5}]
+                paint_box m6 [expr {$x + $plate - 0.9}] [expr {$y - 0.82}] $grid [expr {$y + 0.82}]
+            }
+        }
+    }
+    label_port vss m5 0.0 0.0 4.0 0.5
+}
+
 proc draw_caps1 {} {
     caps1::draw_units
-    caps1::draw_dummy_ring
-    caps1::draw_top_routes
-    caps1::draw_driven_routes
+    caps1::draw_shields
     caps1::draw_cg
+    caps1::cut_shields
+    caps1::draw_taps
+    caps1::draw_buses
+    caps1::draw_spines
+    caps1::draw_ground_vias
+    caps1::draw_dummy_ties
 }

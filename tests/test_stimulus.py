@@ -11,6 +11,10 @@ spec.loader.exec_module(stimulus)
 
 NUMBER = re.compile(r"([-\d.]+)n\b")
 
+# after each clk edge: clk, ph1, ph2 and latch; the comparator decision; the delayed phases and
+# the output register, 11 to 29.4 ns after clk over the four corners
+CLOCK_WINDOWS = ((0, 3e-9, 0.2e-9), (3e-9, 5e-9, 0.5e-9), (9e-9, 32e-9, 1e-9))
+
 
 def source_corners(text, name):
     """Corner times in seconds of the PWL source card called name."""
@@ -26,11 +30,11 @@ def test_clock_comb_covers_both_edges_of_every_period():
     assert np.all(np.diff(corners) > 0)
     assert corners[-1] - repeat == pytest.approx(stimulus.PERIOD)
     for edge in (stimulus.FIRST_RISE, stimulus.FIRST_RISE + stimulus.EDGE + stimulus.HIGH):
-        after = corners[(corners >= edge) & (corners <= edge + stimulus.CLOCK_WINDOW + 1e-15)]
-        assert after[0] == pytest.approx(edge)
-        assert np.max(np.diff(after)) <= stimulus.COARSE_STEP + 1e-15
-        assert np.max(np.diff(after[after <= edge + stimulus.FINE_SPAN + 1e-15])) <= stimulus.FINE_STEP + 1e-15
-        assert after[-1] == pytest.approx(edge + stimulus.CLOCK_WINDOW)
+        for begin, end, spacing in CLOCK_WINDOWS:
+            inside = corners[(corners >= edge + begin - 1e-15) & (corners <= edge + end + 1e-15)]
+            assert inside[0] == pytest.approx(edge + begin)
+            assert inside[-1] == pytest.approx(edge + end)
+            assert np.max(np.diff(inside)) <= spacing + 1e-15
 
 
 def test_event_comb_follows_every_level_edge():

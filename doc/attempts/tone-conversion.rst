@@ -78,10 +78,71 @@ breakpoint. A sparser comb ran at 2.26 s a cycle but stopped at 22.261 us on a `
 edge, so the record can meet its 40 minutes only with about a fifth of the iterations or
 devices a cycle.
 
+Attempt 5: a clock comb only where the circuit switches
+-------------------------------------------------------
+
+Changed: the clock comb keeps corners only in the spans after each clk edge where the
+circuit's own edges fall at some corner (the table in the note on whole-circuit
+convergence). Four spacings were measured, given as the corner spacing from 0 to 3 ns,
+from 3 to 5 ns and from 9 to 32 ns after each clk edge. The level comb is unchanged.
+
+Run: the cost bench (``signoff sim`` of ``benches/cost.sp``, extracted stage 1,
+2026-12-24, three or four runs side by side on the shared machine), then ``agree`` and
+``startup`` at all four corners and every other bench of the sign-off at every corner with
+the adopted comb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - comb
+     - corner
+     - iterations a cycle
+     - timepoints a cycle
+     - CPU a cycle (s)
+   * - former: 0.1 ns to 3 ns, 0.5 ns to 40 ns
+     - tt, ss_cold, ss_hot, ff_hot
+     - 3673, 3616, 3514, 3598
+     - 1254, 1219, 1191, 1254
+     - 5.65, 5.09, 4.93, 5.08
+   * - 0.1, 0.5, 0.5 ns
+     - tt
+     - 3206
+     - 1065
+     - 4.57
+   * - 0.1, 0.5, 1 ns
+     - tt
+     - 2765
+     - 900
+     - 3.96
+   * - 0.2, 0.5, 1 ns (adopted)
+     - tt, ss_cold, ss_hot, ff_hot
+     - 2492, 2458, 2354, 2486
+     - 788, 770, 743, 789
+     - 3.56, 3.87, 3.68, 3.99
+   * - 0.1 ns to 1.5 ns, 0.25 ns to 3 ns, 0.5, 1 ns
+     - tt
+     - 2598
+     - 824
+     - 3.75
+   * - 0.2 ns to 3 ns, then gaps from 0.5 ns growing by 1.15 to 32 ns
+     - tt, ss_cold, ss_hot, ff_hot
+     - 2350, 2376, 2209, 2304
+     - 729, 733, 691, 716
+     - 4.35, 4.22, 3.81, 4.22
+
+Figure: the adopted comb takes about a third fewer iterations a cycle than the former one
+at every corner. Every deck ran to its end with it, and agree and startup gave the former
+comb's figures at all four corners (for example dc_error_pct 0.993 %FS at ff_hot and
+ready_us 14.95 us at tt, with the former caps1 layout). The geometric comb took a few
+per cent fewer iterations still, but its long decks had not all ended when the adopted comb
+was chosen. At about 3.6 s of CPU a cycle the 2048-cycle record still needs about 2 hours,
+so the row stays open in CI.
+
 Where it stands
 ---------------
 
-The record meets the specification's 50 dB outside CI (attempt 4), and the CI run of
-the same bench is ended by its 40-minute time-out, so the row stays open with four
-recorded attempts. The PSP device load takes about 88 % of the CPU, and the timepoints
-cluster after each clock edge.
+The record meets the specification's 50 dB outside CI (attempt 4). In CI the same bench
+needs about 2 hours of one core after attempt 5, so it is ended by its time-out, now
+15 minutes because a longer one only holds a core that the other benches need. The row
+stays open with five recorded attempts. The PSP device load takes about 88 % of the CPU,
+and the timepoints cluster after each clock edge.

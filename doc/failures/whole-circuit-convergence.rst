@@ -62,12 +62,57 @@ Breakpoint combs
 
 Every whole-circuit and stage deck includes a stimulus file that ``benches/stimulus.py``
 writes from one table of clock and level edges. Besides the clock and the enable or
-sequencer-level sources it holds two PWL sources of 0 V into 1 kOhm: one puts a corner
-every 0.1 ns for 3 ns and every 0.5 ns up to 40 ns after each clk edge and repeats every
-period, the other does the same up to 100 ns after t = 0 and after each level edge. At
-each corner ngspice drops to first order and restarts with a small step, so no step
-reaches across an internal edge from a far point. The window reaches 40 ns because the
-delayed phases and the register edge come up to 30 ns after clk at the slow corners.
+sequencer-level sources it holds two PWL sources of 0 V into 1 kOhm. The clock comb puts a
+corner every 0.2 ns for 3 ns after each clk edge, every 0.5 ns up to 5 ns and every 1 ns
+from 9 to 32 ns, and repeats every period. The level comb puts one every 0.1 ns for 3 ns and
+every 0.5 ns up to 100 ns after t = 0 and after each level edge. At each corner ngspice
+drops to first order and restarts with at most a tenth of the gap to the next corner, so no
+step reaches across an internal edge from a far point.
+
+The spans of the clock comb hold the circuit's own edges at every corner. The table gives
+where the nets crossed half the supply in cycles 17 to 24, in ns after the start of the clk
+edge (``signoff sim`` at each corner of a copy of the cost deck cut to 24 us that saved the
+phases, run folders ``edges_tt``, ``edges_ss_cold``, ``edges_ss_hot`` and ``edges_ff_hot``
+under ``/work/runs/comb``, 2026-12-24, extracted stage 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - after clk rises: ph2 and latch
+     - after clk rises: ph2d to ph1d_b
+     - after clk falls: ph1, latch and the decision
+     - after clk falls: ph1d to bitstream
+   * - tt
+     - 0.77 to 0.86
+     - 13.26 to 18.72
+     - 0.90 to 1.96
+     - 13.60 to 19.79
+   * - ss_cold
+     - 0.89 to 1.09
+     - 16.71 to 24.99
+     - 1.08 to 3.00
+     - 17.01 to 26.48
+   * - ss_hot
+     - 0.86 to 1.05
+     - 19.12 to 27.75
+     - 1.05 to 2.37
+     - 19.53 to 29.41
+   * - ff_hot
+     - 0.70 to 0.76
+     - 11.18 to 16.17
+     - 0.79 to 1.38
+     - 11.47 to 16.82
+
+The slowest decision seen was the first one after reset at ss_cold, 4.0 ns after clk fell.
+A decision from a nearer tie than any seen would fall between the spans (5 to 9 ns), where
+the steps are limited only by the truncation error.
+
+Until 2026-12-24 the clock comb put a corner every 0.1 ns for 3 ns and every 0.5 ns up to
+40 ns after each clk edge, 210 corners a period against 88. The figures of the CI run of
+2026-12-23 come from that comb. The present one takes about a third fewer Newton
+iterations, and the whole-circuit decks gave the same figures with it (attempt 5 in the
+attempts "Tone record in CI (tone_conversion)").
 
 The combs move only where the steps fall. The hold deck at tt gives a pole error of
 0.4605 % with them and 0.46065 % without (``signoff sim`` of ``hold`` and of a copy on a
@@ -118,3 +163,9 @@ reltol 1e-3 without a step limit the comb took 3.34 s a cycle (1825 Newton itera
 554 timepoints), a sparser comb 2.26 s, and no comb 0.67 s until it stopped. About 90 %
 of the timepoints fall inside the comb windows, about four for each corner.
 
+With the present circuit at the sign-off options, the cost deck at tt took 3673 Newton
+iterations and 1254 timepoints a cycle with the former clock comb and 2492 and 788 with the
+present one (runs ``base_tt`` and ``v3_cost_tt``, 2026-12-24, extracted stage 1). The
+present comb ran the cost deck, ``agree`` and ``startup`` to their ends at all four corners.
+The variants that were measured are in attempt 5 of the attempts "Tone record in CI
+(tone_conversion)".
