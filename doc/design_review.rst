@@ -132,7 +132,9 @@ a clean-clone sign-off run.
      - high
      - shared summing-side switches in both stages (17 MOS fewer) and leaner OTA CMFB
        switches (10 fewer) pay for the static register bank and divider (22 more), 306 MOS
-       in all; the record is run once outside CI by ``make tone-record``
+       in all; the clock comb keeps its corners only where the circuit switches, a third
+       fewer Newton iterations a cycle; the record is run once outside CI by
+       ``make tone-record``
      - ``cost`` bench figure and CI wall time in the README; the full record in
        the attempts "Tone record in CI (tone_conversion)"
    * - the closed-loop step fit read a common-mode kick that decays without ringing as

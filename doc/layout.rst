@@ -95,12 +95,12 @@ them. The spines carry the port labels at their lower ends.
      - outp, outn
 
 Each net of a row has its bus in exactly one of the two channels next to the row. The
-summing-node and C1 buses share channels 1 and 3, which need two buses a net; in the
-other three they would need three. The tap positions across a unit of the right half
-mirror those of the left, and each spine runs as far as its mirror, so every parasitic
-capacitance of a p net equals that of its n mirror. A unit's only coupling of one net to
-another is its own top plate over the rim of its own bottom plate, about 1.29 fF for
-every unit of C1, C2 and C3 alike, which leaves their ratios as drawn.
+summing-node and C1 buses share channels 1 and 3, so each of those nets has two buses,
+where channels 0, 2 and 4 would take three. The tap positions across a unit of the right
+half mirror those of the left, and each spine runs as far as its mirror, so every
+parasitic capacitance of a p net equals that of its n mirror. A unit's only coupling of
+one net to another is its own top plate over the rim of its own bottom plate, about 1.29
+fF for every unit of C1, C2 and C3 alike, which leaves their ratios as drawn.
 
 Ports are labelled on metal in each top cell with the schematic's names. ota1 also
 labels its CMFB gate net ``cmfb``, which the stability bench drives at DC.
@@ -147,7 +147,7 @@ the reset switch. Such a capacitance adds to C2 (about 1.39 pF) and moves the ra
 that sets the pole by about twice its share. The summing node of switches1 now rises on
 the C1 switch stripe alone with a vss shield beside the reset switch, which leaves
 0.11 fF. The coupling from c1p_s onto outp in caps1 (2.25 fF, where the C1 top-plate
-track passes the C2 units) is the largest such term left.
+track passed the C2 units) was the largest such term left.
 
 With the shield, the clean-clone CI run of 2026-12-23 read the following on the
 extracted stage, worst corner first (schematic figures from the run before the layout in
@@ -158,11 +158,98 @@ demodulated half-scale DC error 0.993 %FS at ff_hot (0.848 %FS). The last is met
 little margin. The same agree bench at ff_hot with one cell put back to its schematic at
 a time (``signoff sim``, four runs side by side after the CI run) read 0.921 %FS with
 ota1 from its schematic, 0.908 %FS with switches1 and 0.848 %FS with caps1, the same as
-with all three from their schematics. The loss is therefore in caps1's wiring, whose
-largest terms are the top-plate tracks that run over other units (c1p_s to sum_p
-59.9 fF, c1p_s to c1n_s 53.3 fF, sum_p to sum_n 21.5 fF); which of them moves the
-conversion has not been separated. The demodulated mean was below half scale at every
-corner (0.490 to 0.492 of full scale), on the schematic as well.
+with all three from their schematics. The loss was therefore in caps1's wiring, whose
+largest terms were the top-plate tracks that ran over other units (c1p_s to sum_p
+59.9 fF, c1p_s to c1n_s 53.3 fF, sum_p to sum_n 21.5 fF). The demodulated mean was below
+half scale at every corner (0.490 to 0.492 of full scale), on the schematic as well.
+
+caps1 is now drawn with the cage and the shielded buses described under Cells. Apart
+from each capacitor's own fringe, its extraction holds no coupling between two nets
+other than vss above 0.16 fF, and each term of a p net equals its n mirror. The shields
+put 127.6 fF on each summing node to vss (16.1 fF before) and 218.2 fF on each C1 node
+(36.5 fF before). ``signoff sim signoff/hpdsm.toml BENCH --corner ff_hot --samples 0``
+on 2026-12-24 read the following on the extracted stage, beside the figures of the runs
+named above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at ff_hot
+     - all three from schematics
+     - caps1 as first drawn (CI run)
+     - caps1 redrawn
+   * - agree.dc_error_pct
+     - 0.848 %FS
+     - 0.993 %FS
+     - 0.921 %FS
+   * - hold.pole_error_pct
+     - 0.575 %
+     - 0.675 %
+     - 0.640 %
+   * - hold_full.pole_error_full_pct
+     - 0.688 %
+     - 0.794 %
+     - 0.755 %
+   * - hold_swing.pole_error_swing_pct
+     - 0.617 %
+     - 0.712 %
+     - 0.676 %
+
+Scratch runs of the same benches at ff_hot on 2026-12-24 separate the terms. Their
+configuration simulates caps1 from its schematic netlist with chosen capacitors added,
+ota1 and switches1 extracted. Each old term was added with its mirror, where it has one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - caps1
+     - hold.pole_error_pct
+     - agree.dc_error_pct
+   * - schematic
+     - 0.634 %
+     - 0.848 %FS
+   * - with c1p_s to sum_p, 59.9 fF
+     - 0.634 %
+     - 0.921 %FS
+   * - with c1p_s to c1n_s, 53.3 fF
+     - 0.636 %
+     - 0.921 %FS
+   * - with sum_p to sum_n, 21.5 fF
+     - 0.639 %
+     - 0.921 %FS
+   * - with c1n_s to sum_p, 13.6 fF
+     - 0.636 %
+     - 0.921 %FS
+   * - with c1p_s to outp, 2.25 fF
+     - 0.867 %
+     - 1.139 %FS
+   * - with the redrawn cell's vss load on the summing and C1 nodes
+     - 0.651 %
+     - 0.921 %FS
+   * - with the redrawn cell's own unit fringes
+     - not run
+     - 0.860 %FS
+   * - the first drawn extraction
+     - 0.675 %
+     - 0.993 %FS
+
+The pole moves with the coupling from a C1 node onto the output of its own side. In
+phase 1 c1p_s sits at vsref and in phase 2 on sum_p, so a capacitance from outp to
+c1p_s acts as a small C3 wired straight, against the crossed C3 that sets the pole.
+2.25 fF of it alone took the pole error from 0.634 to 0.867 %. The other terms of the
+first extraction took most of that back, to 0.675 %. The large top-plate terms cost
+little pole error, since c1p_s and sum_p are joined in phase 2 and both C1 nodes sit at
+vsref in phase 1. The redrawn cell has no such coupling and reads 0.640 %, 0.006 % above
+caps1 from its schematic. Its vss load alone, added to the schematic, reads 0.651 %.
+
+The agree figure does not follow the size of a term. In every one of these runs, as in
+the run of the redrawn cell, the 256 demodulated bits of the window (each +1 or -1) sum
+to 126, a plain mean of 0.4922 of full scale. The runs differ only in where the
+transitions of the bit pattern fall under the triangular window, and that alone moves
+the figure between 0.848 and 1.139 %FS. The 0.921 %FS of the redrawn cell against
+0.848 %FS on the schematic is a difference of this kind, with the same count of bits.
+The margin of dc_conversion at ff_hot therefore rests on the phase of the pattern, which
+a coupling of 2.25 fF alone carried over the limit.
 
 Planted faults
 --------------

@@ -25,8 +25,8 @@ namespace eval caps1 {
         C3p {c1n_s c3p_o} C3n {c1p_s c3n_o}
     }
 
-    # metal2 bus tracks of each channel from its bottom, grounded tracks between; every net
-    # of a row has a bus in the channel above or below it
+    # metal2 bus tracks of each channel from its bottom, with grounded tracks between them,
+    # so that every net of a row has a bus in the channel above or below it
     variable tracks {
         0 {outp outn}
         1 {c3p_o c1p_s sum_p sum_n c1n_s c3n_o}
@@ -41,7 +41,7 @@ namespace eval caps1 {
         sum_n 1 c1n_s 3 outn 5 c3n_o 7 c1n_i 9
     }
 
-    # tap positions across a unit of the left half; the right half mirrors them
+    # tap positions across a unit of the left half, mirrored in the right half
     variable slots {up,top 3.0 up,bottom 6.5 down,top 13.4 down,bottom 9.9}
 
     variable port_order {
@@ -67,7 +67,7 @@ proc caps1::unit_y {row} {
     return $y
 }
 
-# centre of the gap left of a column; column 11 gives the outer gap on the right
+# centre of the gap left of a column, column 11 giving the outer gap on the right
 proc caps1::gap_x {column} {
     variable pitch_x
     variable plate
@@ -135,7 +135,7 @@ proc caps1::mirror_box {layer x1 y1 x2 y2} {
     paint_box $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
 }
 
-# via2 and via3 stacked; the metal3 between them is stretched to its minimum area
+# via2 and via3 stacked, with the metal3 between them stretched to its minimum area
 proc caps1::island {x y along} {
     if {$along eq "x"} {
         paint_box m3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
@@ -301,8 +301,8 @@ proc caps1::cut_shields {} {
     }
 }
 
-# a tap leaves its plate into the channel and drops in metal4 onto its bus;
-# top plates go through topmetal1 and an island of metal5, bottom plates through a metal5 tab
+# a tap leaves its plate into the channel and drops in metal4 onto its bus, a top plate
+# through topmetal1 and an island of metal5, a bottom plate through a tab of metal5
 proc caps1::draw_taps {} {
     foreach tap [taps] {
         lassign $tap k net x edge sign kind

@@ -33,32 +33,35 @@ every bench that holds it simulates the extracted stage with the other blocks fr
 schematics: such figures say "extracted stage 1". Rows that are not met stand in
 `signoff/pending` with their reasons and best figures.
 
-The `signoff run` figures come from `.ci/run` on a clean clone of this circuit on
-2026-12-23 (the run that ended SIGNOFF OPEN for both configurations after 5670 s). The
+The `signoff run` figures come from `.ci/run` on a clean clone of 7044e42 on 2026-12-24
+(SIGNOFF PASS for stage1, SIGNOFF FAIL for hpdsm on the active bench's time-out, 4977 s),
+unless a row names another run. The project's own rows below are from the run of
+2026-12-23, before caps1 was redrawn and the clock comb changed. The
 crossings in `doc/crossings.rst` were run on the schematic, before stage 1 was drawn.
 
 | row | worst figure (range) | limit | corners | source |
 |---|---|---|---|---|
-| pole_error | 0.675 % at ff_hot (0.479 to 0.675) | at most 1 % | all four | extracted stage 1 |
-| pole_error_mismatch | 0.622 % (0.433 to 0.622), 20 samples | at most 1 % | tt | extracted stage 1 |
-| ota1_gain | 57.62 dB at ss_hot (57.62 to 62.51) | at least 55 dB | all four | extracted stage 1 |
-| active_current | 60.44 uA | at most 80 uA | tt | extracted stage 1 |
+| pole_error | 0.640 % at ff_hot (0.454 to 0.640) | at most 1 % | all four | extracted stage 1 |
+| pole_error_mismatch | 0.590 % (0.402 to 0.590), 20 samples | at most 1 % | tt | extracted stage 1 |
+| ota1_gain | 57.68 dB at ss_hot (57.68 to 62.61) | at least 55 dB | all four | extracted stage 1 |
+| active_current | 60.45 uA (`signoff sim` at tt, 2026-12-24; no value in CI, time-out) | at most 80 uA | tt | extracted stage 1 |
 | powerdown_current | 55.6 nA at ff_hot (0.40 to 55.6) | at most 100 nA | all four | extracted stage 1 |
 | ready_time | 14.95 us (14.45 to 14.95) | at most 20 us | all four | extracted stage 1 |
-| tail_settling | 0.319 % at tt | at most 2 % | all four | extracted stage 1 |
-| cm_startup | 10.6 mV at ff_hot | at most 25 mV | all four | extracted stage 1 |
-| dc_conversion | 0.993 %FS at ff_hot (0.751 to 0.993) | at most 1 %FS | all four | extracted stage 1 |
+| tail_settling | 0.384 % at ss_cold | at most 2 % | all four | extracted stage 1 |
+| cm_startup | 10.9 mV at ff_hot | at most 25 mV | all four | extracted stage 1 |
+| dc_conversion | 0.921 %FS at ff_hot (0.690 to 0.921) | at most 1 %FS | all four | extracted stage 1 |
 | stability | 68.6 deg at ff_hot (68.6 to 83.0) | at least 60 deg | all four | extracted stage 1 |
 | cm_stability | 87.4 deg at tt (87.4 to 88.1) | at least 45 deg | all four | extracted stage 1 |
 | logic rows | 0 failures, 0 unknown outputs, setup slack 798.9 ns, hold slack 0.092 ns, 0 route violations | as specified | none | RTL and routed sequencer |
-| tone_conversion | not met in CI: the 40-minute time-out ends the 2048-cycle record; the full record by `make tone-record` gave 58.63 dB (schematic, before stage 1 was drawn, 2026-12-23) | at least 50 dB | tt | schematic |
+| tone_conversion | not met in CI: the 15-minute time-out ends the 2048-cycle record; the full record by `make tone-record` gave 58.63 dB (schematic, before stage 1 was drawn, 2026-12-23) | at least 50 dB | tt | schematic |
 | sndr | 58.2 dB at -6 dBFS, ideal loop (`tests/test_model.py`, 2^14 cycles) | at least 56 dB | model bench not built | model |
 | offset, model_agreement | not measured: the offset bench and the model with block parameters are not built | | | |
 | powerdown_stretch | 55.6 nA at ff_hot, missed | at most 20 nA | all four | extracted stage 1 |
 
-dc_conversion is met with 0.7 % of its limit to spare at ff_hot. On the schematic it read
-0.848 %FS there, so the drawn stage costs about 0.15 %FS, which runs with one cell at a
-time back on its schematic put in caps1's wiring (`doc/layout.rst`).
+dc_conversion reads 0.921 %FS at ff_hot with caps1 redrawn (0.993 %FS as first drawn,
+0.848 %FS on the schematic). In every run at ff_hot the 256 bits of the window sum to the
+same count, and the figure moves only with where the pattern's transitions fall under the
+triangular window, so its margin rests on that phase (`doc/layout.rst`).
 
 The project's own rows, from the same run:
 
@@ -77,25 +80,25 @@ The project's own rows, from the same run:
 `signoff run signoff/stage1.toml` in the same run passed DRC, LVS and extraction for the
 three drawn cells, and the stage's pole error read 0.479 to 0.675 % with the extracted
 stage. Its configuration now lists only the drawn cells, and its hold bench brings the
-bias, clock generator and stage 2 as a harness from their schematics. A run of it on
-2026-12-24 ended SIGNOFF PASS with the same figure at ff_hot (0.675 %).
+bias, clock generator and stage 2 as a harness from their schematics. The CI run of
+2026-12-24 ended SIGNOFF PASS for it, with the redrawn caps1 (area 38,332 um2).
 
 The planted fault `early_ready` is caught by the logic bench, `c3_straight` (stage 2's C3
 wired straight) by stage 2's pole error at every corner, and `c3_straight_drawn` (the same
 slip in stage 1's drawn array) by LVS.
 
-The whole circuit (306 MOS) costs about 6.2 s of CPU a cycle on one thread at tt with
-stage 1 extracted, against 6.0 s with the three cells from their schematics, with about
-3700 Newton iterations and 1250 timepoints a cycle (`signoff sim` of the cost bench, both
-run side by side on 2026-12-23); about 90 % of the timepoints fall in the 50 ns after a
-clock edge, where the breakpoint combs are. The 2048-cycle tone record therefore needs
-about 3.3 hours of CPU and runs outside CI (`make tone-record`), which took 3 h 35 min on a
-shared machine. CI (`bash .ci/run`) on a clean clone took 5670 s on 8 cores and misses
-the aim of about 60 minutes. Its hpdsm spec check alone took 5440 s: the locked rows are
-started in their order, so the whole-circuit decks (start-up 33 to 45 minutes, half-scale
-DC about 40 minutes each, with other simulations of this project on the machine for the
-first half hour) hold the cores before the tone record's 40-minute time-out begins. The
-slowest start-up run ended 24 s inside its 45-minute time-out.
+The whole circuit (306 MOS) costs about 3.6 s of CPU a cycle on one thread at tt with
+stage 1 extracted, with about 2500 Newton iterations and 790 timepoints a cycle
+(`signoff sim` of the cost bench, 2026-12-24, attempt 5 in
+`doc/attempts/tone-conversion.rst`). The clock comb puts its breakpoints only in the spans
+after each clock edge where the circuit switches at some corner, a third fewer iterations
+than the comb before it, with the same figures from the long decks. The 2048-cycle tone
+record still needs about 2 hours of CPU and runs outside CI (`make tone-record`); in CI the
+tone bench is ended by its 15-minute time-out. CI (`bash .ci/run`) on a clean clone of 7044e42 on 2026-12-24 took 4977 s on
+8 cores with two other simulation jobs of this project on the machine, and ended SIGNOFF
+FAIL for hpdsm: the active bench, 15 minutes alone, passed its default 30-minute time-out
+under that load and gave no value. Its time-out is now 60 minutes; that change has not
+been run through CI.
 
 ## Required tools and set-up
 
