@@ -19,14 +19,15 @@ CLOCK_SOURCE_OHMS = 100
 CLOCK_LOAD = "50f"
 LEVEL_SOURCE_OHMS = "1k"
 
-FINE_STEP, FINE_SPAN = 0.1e-9, 3e-9
-COARSE_STEP = 0.5e-9
 EVENT_WINDOW = 100e-9
 
 # (from, to, corner spacing) after each clk edge: clk, ph1, ph2 and latch; the comparator decision
 # (up to 4 ns at ss_cold); the delayed phases and the output register, 11 to 29.4 ns after clk
 # over the four corners
 CLOCK_SPANS = ((0, 3e-9, 0.2e-9), (3e-9, 5e-9, 0.5e-9), (9e-9, 32e-9, 1e-9))
+
+# (from, to, corner spacing) after t = 0 and after each level edge
+EVENT_SPANS = ((0, 3e-9, 0.1e-9), (3e-9, EVENT_WINDOW, 0.5e-9))
 
 # net: (level before the first edge, [(edge time, level after it[, ramp]), ...][, source ohms])
 BENCHES = {
@@ -85,20 +86,13 @@ def volts(level):
     return "{vdd}" if level else "0"
 
 
-def window(start, span):
-    """Breakpoints from start: every FINE_STEP for FINE_SPAN, then every COARSE_STEP up to span."""
-    fine = round(FINE_SPAN / FINE_STEP)
-    coarse = round((span - FINE_SPAN) / COARSE_STEP)
-    return ([start + index * FINE_STEP for index in range(fine + 1)]
-            + [start + FINE_SPAN + index * COARSE_STEP for index in range(1, coarse + 1)])
-
-
-def spans(start, table):
-    """Breakpoints from start over each (from, to, spacing) of table."""
+def spans(starts, table):
+    """Breakpoints after each of starts over each (from, to, spacing) of table, in time order."""
     corners = set()
-    for begin, end, step in table:
-        count = round((end - begin) / step)
-        corners.update(round((start + begin + index * step) * 1e15) for index in range(count + 1))
+    for start in starts:
+        for begin, end, step in table:
+            count = round((end - begin) / step)
+            corners.update(round((start + begin + index * step) * 1e15) for index in range(count + 1))
     return [point * 1e-15 for point in sorted(corners)]
 
 
@@ -110,10 +104,7 @@ def clock_edges(first_rise):
 def clock_comb(first_rise):
     """One clock period of breakpoints, from a quiet point before the rising edge, repeated with r=."""
     start = first_rise - 0.2 * PERIOD
-    corners = [0.0, start]
-    for edge in clock_edges(first_rise):
-        corners += spans(edge, CLOCK_SPANS)
-    corners.append(start + PERIOD)
+    corners = [0.0, start] + spans(clock_edges(first_rise), CLOCK_SPANS) + [start + PERIOD]
     return corners, start
 
 
@@ -123,13 +114,6 @@ def level_events(*tables):
         for spec in table.values():
             times += [edge[0] for edge in spec[1]]
     return sorted(set(times))
-
-
-def event_comb(times):
-    corners = set()
-    for time in times:
-        corners.update(round(point * 1e15) for point in window(time, EVENT_WINDOW))
-    return [point * 1e-15 for point in sorted(corners)]
 
 
 def pwl(points):
@@ -186,7 +170,7 @@ def deck_text(name):
     if first_rise is not None:
         corners, repeat = clock_comb(first_rise)
         lines += [f"vcomb comb 0 pwl({pwl((time, 0) for time in corners)}) r={seconds(repeat)}", "rcomb comb 0 1k"]
-    lines += [f"vcomb_events comb_events 0 pwl({pwl((time, 0) for time in event_comb(level_events(levels, rails)))})",
+    lines += [f"vcomb_events comb_events 0 pwl({pwl((time, 0) for time in spans(level_events(levels, rails), EVENT_SPANS))})",
               "rcomb_events comb_events 0 1k", ""]
     return "\n".join(wrap(line) for line in lines)
 
