@@ -89,8 +89,8 @@ slip in stage 1's drawn array) by LVS.
 
 The whole circuit (306 MOS) costs about 3.6 s of CPU a cycle on one thread at tt with
 stage 1 extracted, with about 2500 Newton iterations and 790 timepoints a cycle
-(`signoff sim` of the cost bench, 2026-12-24, attempt 5 in
-`doc/attempts/tone-conversion.rst`). The clock comb puts its breakpoints only in the spans
+(`signoff sim` of the cost bench, 2026-12-24, attempt 5 in the attempts "Tone record in
+CI (tone_conversion)"). The clock comb puts its breakpoints only in the spans
 after each clock edge where the circuit switches at some corner, a third fewer iterations
 than the comb before it, with the same figures from the long decks. The 2048-cycle tone
 record still needs about 2 hours of CPU and runs outside CI (`make tone-record`); in CI the
