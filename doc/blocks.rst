@@ -55,15 +55,15 @@ while ``ph2d`` is high. ``y`` and ``chop`` are still in that window, so ``bitstr
 carries ``y[n]`` and ``chop_out`` the polarity that phase 1 of cycle n used. The receiver
 samples both on the next rising edge of ``clk``, half a cycle later.
 
-==============================  =============================
-interval                        budget at every corner
-==============================  =============================
-early to delayed edge (gap)     at least 3 ns
-latch rise to ph2d rise         at least 10 ns
-comparator decision, 1 mV       at most 5 ns
-linear settling window, phase   at least 450 ns
-pin change to receiver edge     at least 200 ns either side
-==============================  =============================
+=============================================  =============================
+interval                                       budget at every corner
+=============================================  =============================
+early to delayed edge (gap)                    at least 3 ns
+latch rise to ph2d rise                        at least 10 ns
+comparator decision, 1 mV                      at most 5 ns
+linear settling window, phase                  at least 450 ns
+bitstream or chop_out change to receiver edge  at least 200 ns either side
+=============================================  =============================
 
 ota1, ota2
 ----------

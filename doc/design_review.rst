@@ -164,3 +164,8 @@ a clean-clone sign-off run.
        ``cmfb_init`` is kept on the ports and drives nothing inside the OTAs
      - ``stage_cm_startup`` bench (row ``stage_cm_startup``) and the startup bench
        (row ``cm_startup``) at every corner
+   * - the documents claimed 200 ns margin for ready, which changes a gate delay after
+       clk rises, and gave no rule for enable during the supply ramp
+     - low
+     - the README states ready's hold margin; enable waits for vdd in range
+     - reading only

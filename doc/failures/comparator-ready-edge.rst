@@ -21,6 +21,6 @@ Fix
 
 A static latch (``ready_held``) takes ``ready`` while ``ph1d`` is high and holds it through
 phase 2, so the legs see it change only while the register is closed. The first valid bit
-is written at the next ``ph2d`` edge. ``outputs`` shows no output change within 466 ns of any
-receiver edge at every corner. The run that showed the failure was the draft ``outputs``
-deck at tt, schematic.
+is written at the next ``ph2d`` edge. ``outputs`` shows no change of ``bitstream`` or
+``chop_out`` within 466 ns of any receiver edge at every corner. The run that showed the
+failure was the draft ``outputs`` deck at tt, schematic.

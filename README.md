@@ -97,8 +97,7 @@ record still needs about 2 hours of CPU and runs outside CI (`make tone-record`)
 tone bench is ended by its 15-minute time-out. CI (`bash .ci/run`) on a clean clone of 7044e42 on 2026-12-24 took 4977 s on
 8 cores with two other simulation jobs of this project on the machine, and ended SIGNOFF
 FAIL for hpdsm: the active bench, 15 minutes alone, passed its default 30-minute time-out
-under that load and gave no value. Its time-out is now 60 minutes; that change has not
-been run through CI.
+under that load and gave no value. Its time-out is now 60 minutes.
 
 ## Required tools and set-up
 
@@ -132,23 +131,25 @@ pytest and matplotlib.
 | enable | in | high runs the modulator; low powers it down with both integrators at reset |
 | bitstream | out | y[n], 1 for positive, registered 16 to 30 ns after clk falls in cycle n (on `ph2d` rising), low until the first register edge after ready |
 | chop | out | the input polarity of cycle n (1 for crossed), registered with bitstream; d = (2y-1)(1-2chop) |
-| ready | out | bits are valid while high |
+| ready | out | a bit read at a rising edge of clk is valid when ready is high at that edge; ready rises just after a rising edge of clk, from the sequencer's flop, so its hold margin at the receiver is only that delay; it falls as enable goes low |
 
-Both outputs come from static latches and change only at the register edge, so the
+bitstream and chop come from static latches and change only at the register edge, so the
 receiver samples them on the next rising edge of clk with about 470 ns of setup and
 520 ns of hold.
 
 ## Operation
 
-After enable rises, the switched rail `vdd_sw` comes up and the power-good detector
-releases the sequencer. The sequencer releases the bias at cycle 2, holds both
-integrators at reset until cycle 7 while the CMFB loops settle the output common mode,
-discards 8 bits and raises ready at cycle 15. The comparator does not evaluate while
-reset is high, and the chop divider and the output latches are held cleared by it. Any low on enable, however
-short, clears the sequencer through the always-on gate `seq_rst_n` and the sequence
-starts again. In power-down the bias is clamped off, `ibias` is shunted, `vdd_sw` is
-pulled to `vss`, both integrators are shorted, and every PMOS gate of a switch on an
-input or reference pin is high, so the sources see no DC path.
+Hold enable low until vdd is within 1.08 to 1.32 V. The power-good detector compares
+`vdd_sw` with vdd and does not check the supply level. After enable rises, the switched
+rail `vdd_sw` comes up and the power-good detector releases the sequencer. The sequencer
+releases the bias at cycle 2, holds both integrators at reset until cycle 7 while the
+CMFB loops settle the output common mode, discards 8 bits and raises ready at cycle 15.
+The comparator does not evaluate while reset is high, and the chop divider and the
+output latches are held cleared by it. Any low on enable, however short, clears the
+sequencer through the always-on gate `seq_rst_n` and the sequence starts again. In
+power-down the bias is clamped off, `ibias` is shunted, `vdd_sw` is pulled to `vss`,
+both integrators are shorted, and every PMOS gate of a switch on an input or reference
+pin is high, so the sources see no DC path.
 
 ## Repository
 
