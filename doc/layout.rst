@@ -22,12 +22,14 @@ Cells
      - size (um)
      - contents
    * - ota1
-     - 83.2 x 149.1
+     - 83.2 x 150.1
      - PMOS loads, cascodes and tail in one n-well under the vdd rail; the input pair in
        two rows of ten fingers (ABBAABBAAB over BAABBAABBA) with a dummy at each row end,
        in its own n-well on the tail node; the NMOS cascodes; the folding sinks and CMFB
-       devices in six rows of six fingers, point-symmetric, with a dummy at each row end;
-       the CMFB switches in one row; the six CMFB caps along the bottom edge
+       devices in six rows of six fingers, point-symmetric, with a dummy at each row end,
+       inside a substrate ring with a tie across the middle, so that every part of their
+       n+ active lies within 20 um of a substrate tap; the CMFB switches in one row; the
+       six CMFB caps along the bottom edge
    * - switches1
      - 32.3 x 44.3
      - nine switch columns a side, the n side mirrored about the centre line, each
@@ -115,6 +117,12 @@ stage from the bias and clock generator and loads it with stage 2, and includes 
 cells' schematic netlists itself as the bench's harness (in ``signoff/hpdsm.toml`` they are
 cells of the design, and the sign-off supplies them). The drawn cells have lost the
 estimated wire loads that their schematics carried.
+
+The kit deck's latch-up rule LU.b passes an n+ active shape that a sized substrate tap
+reaches anywhere, so it does not show a part of a long shape that lies further than
+20 um from every tap. No check in CI covers that. A scratch KLayout run of 2026-12-25 on
+the GDS of the three cells found every part of their n+ active outside an n-well within
+20 um of a p+ tap outside an n-well.
 
 Extraction
 ----------
