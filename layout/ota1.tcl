@@ -315,9 +315,10 @@ proc draw_ota1 {} {
     set tie [expr {$yn2 - 4.87 - 0.38}]
     set ys0 [expr {$tie - 0.6 - 0.4 - 4.95}]
     # a tie between rows 2 and 3 keeps all n+ active within 20 um of a substrate tap
-    set split 1.0
+    set ysink {}
     for {set r 0} {$r < 6} {incr r} {
-        set y [expr {$ys0 - $r * 10.3 - ($r >= 3 ? $split : 0.0)}]
+        set y [expr {$ys0 - $r * 10.3 - ($r >= 3 ? 1.0 : 0.0)}]
+        lappend ysink $y
         device xs$r sg13_lv_nmos 0 $y 8 8 6
         device xsl$r sg13_lv_nmos -30.23 $y 8 8 1
         device xsr$r sg13_lv_nmos 30.23 $y 8 8 1
@@ -364,8 +365,8 @@ proc draw_ota1 {} {
             via 2 [expr {$x - 0.3}] [expr {$y - 0.5}] [expr {$x + 0.3}] [expr {$y + 0.5}]
         }
     }
-    set ys5 [expr {$ys0 - 5 * 10.3 - $split}]
-    set mid [expr {$ys0 - 2 * 10.3 - 4.95 - 0.4}]
+    set ys5 [lindex $ysink 5]
+    set mid [expr {[lindex $ysink 2] - 4.95 - 0.4}]
     tap p -38.5 [expr {$mid - 0.6}] 38.5 $mid
     foreach x {-4.0 4.0} {
         rect m3 [expr {$x - 0.4}] [expr {$ys5 - 3.4}] [expr {$x + 0.4}] [expr {$y1 + 0.5}]
